@@ -1,0 +1,77 @@
+doocp common-mode loop gain with the loop filter and varactors attached
+.param vdd=1.8 vtank=0.9 icp_ua=700
+
+* the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
+.options rshunt=1e12
+
+* supplies and bias
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vtank vtank 0 {vtank}
+Ven en 0 {vdd}
+Ibias 0 ibias 10u
+Vs0 s0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
+Vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
+
+* pump idle: both tails into the dump node, chopper parked
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
+Vchop chop 0 {vdd}
+Vchopb chopb 0 0
+
+* blocks, instance lines to be checked against cells/doocp.spice
+Xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
+Xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
+Xout vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp out
+Xlf vctrlp vctrln vss lf
+* end of block instances
+
+Xvarp1 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
+Xvarp2 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
+Xvarn1 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
+Xvarn2 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
+
+* The loop is broken at the follower gates of cmfb, where the load is a gate alone, so a
+* series voltage injection on each side gives the loop gain exactly. vsink is not a usable
+* break point because the diode inside cmfb keeps it low-impedance.
+Xcmfb vdd vss en sensep sensen vtank icm vsink cmfb
+Vinjp sensep vctrlp 0 ac 1
+Vinjn sensen vctrln 0 ac 1
+
+.nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(sensep)={vtank} v(sensen)={vtank}
+
+.control
+set num_threads=1
+op
+ac dec 50 1k 1g
+
+let gain = -(v(vctrlp)+v(vctrln))/(v(sensep)+v(sensen))
+let mag = db(gain)
+let phase = 180/pi*cph(gain)
+let fc = -1
+let phase_fc = 1000
+meas ac fc when mag=0 fall=1
+meas ac phase_fc find phase at=fc
+
+if mag[0] < 0
+  echo "error: loop gain below 0 dB at 1 kHz"
+  quit 1
+end
+if fc <= 0
+  echo "error: loop gain never crosses 0 dB"
+  quit 1
+end
+if phase_fc > 999
+  echo "error: no phase at the crossover"
+  quit 1
+end
+
+let pm_deg = 180 + phase_fc
+let crossover_mhz = fc/1e6
+echo "pm_deg = $&pm_deg"
+echo "crossover_mhz = $&crossover_mhz"
+quit 0
+.endc
+.end
