@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 CTRL_PORTS = vdd vss clk en bgood sel0 sel1 hold s0 s1
 
 # low-power and probe cells have extra supply pins, keep them out of the mapping
@@ -15,15 +16,22 @@ CTRL_SYNTH = read_liberty -lib $(LIBERTY); \
 	opt_clean -purge; \
 	check -assert; \
 	stat -liberty $(LIBERTY); \
-	write_json build/ctrl.json
+	write_json build/ctrl.json; \
+	write_verilog -noattr -noexpr build/ctrl_gates.v
 
 .PHONY: all clean
 
-all: build/ctrl.spice
+all: build/ctrl.spice build/ctrl.vvp
 
 build/ctrl.json: rtl/ctrl.sv
 	mkdir -p build
 	TMPDIR=/tmp yosys -q -l build/ctrl_yosys.log -p "$(CTRL_SYNTH)"
+
+# gate-level logic for ngspice's d_cosim, used where the transistor netlist is too slow
+build/ctrl.vvp: build/ctrl.json
+	printf '`timescale 1ns/1ps\n' > build/timescale.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#0.2' -o $@ build/timescale.v \
+		$(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v build/ctrl_gates.v
 
 build/ctrl.spice: build/ctrl.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py build/ctrl.json $(CELL_SPICE) $@ --top ctrl --ports "$(CTRL_PORTS)"

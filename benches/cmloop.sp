@@ -2,7 +2,9 @@ doocp common-mode loop gain with the loop filter and varactors attached
 .param vdd=1.8 vtank=0.9 icp_ua=700
 
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
-.options rshunt=1e12
+* gmin and source stepping are off because their iterates overflow the varactor's charge
+* expression, which ngspice reports as errors.
+.options rshunt=1e12 gminsteps=0 srcsteps=0
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -24,7 +26,7 @@ Vchopb chopb 0 0
 * blocks, instance lines to be checked against cells/doocp.spice
 Xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
 Xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
-Xout vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp out
+Xout vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn ibias vbrp out
 Xlf vctrlp vctrln vss lf
 * end of block instances
 
@@ -42,9 +44,18 @@ Vinjn sensen vctrln 0 ac 1
 
 .nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(sensep)={vtank} v(sensen)={vtank}
 
+* the outputs are pinned for a first operating point and released before the ac run,
+* because a free output lets the first iterates overflow the varactor's charge expression
+rpinp vctrlp pinp 1
+rpinn vctrln pinn 1
+vpinp pinp 0 {vtank}
+vpinn pinn 0 {vtank}
+
 .control
 set num_threads=1
 op
+alter rpinp resistance=1e15
+alter rpinn resistance=1e15
 ac dec 50 1k 1g
 
 let gain = -(v(vctrlp)+v(vctrln))/(v(sensep)+v(sensen))

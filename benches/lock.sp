@@ -1,12 +1,17 @@
 doocp closed-loop lock from a VCO frequency error, divide by 16
 .param icp_ua=700 vtank=0.9 ferr_pct=5 vdd=1.8
 
+.include rtl/ctrl_cosim.spice
 .include cells/doocp.spice
 
 * the kit varactor fails the operating point (singular matrix at its inner node) and can stop
 * the transient with timestep too small. 1 Tohm from every node to ground cures both and adds
 * under 2 pA.
 .options rshunt=1e12
+
+* the outputs start from zero and are pinned while the operating point is solved, because a
+* free output lets newton's first iterates overflow the varactor's charge expression
+.ic v(vctrlp)=0 v(vctrln)=0 v(xdut.xlf.zp)=0 v(xdut.xlf.zn)=0
 
 xdut vdd vss ref div vtank ibias en sel0 sel1 vctrlp vctrln doocp
 
@@ -49,7 +54,7 @@ Rdiv divsrc div 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 4.5u 0 20p uic
+tran 10p 4.5u 0 50p
 if time[length(time)-1] < 4.5u - 1p
   echo "error: transient stopped early"
   quit 1

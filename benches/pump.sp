@@ -42,10 +42,10 @@ xcmfb vdd 0 en vctrlp vctrln tank icm vsink cmfb
 xlf vctrlp vctrln 0 lf
 
 * varactor pair on each side
-xvp1 vctrlp tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvp2 vctrlp tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn1 vctrln tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn2 vctrln tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp1 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * differential hold, common mode free
 vdiff vctrlp vctrln pwl(0 -0.4 {6*slot} -0.4 {6*slot+10n} 0 {9*slot} 0 {9*slot+10n} 0.4

@@ -10,8 +10,8 @@ ven en 0 {vdd}
 vs0 s0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
 vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
 
-* the pfd is held while the bias and the common-mode loop start
-vhold hold 0 pwl(0 {vdd} 300n {vdd} 300.1n 0)
+* the pfd is released once the operating point holds
+vhold hold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
 
 * ref and div in phase, each through its own 50 ohm
 vref refsrc 0 pulse(0 {vdd} {1n+ref_delay} 100p 100p 4.9n 10n)
@@ -28,15 +28,16 @@ xlf vctrlp vctrln 0 lf
 cref refck 0 30f
 
 * varactor pair on each side
-xvp1 vctrlp tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvp2 vctrlp tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn1 vctrln tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn2 vctrln tank 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp1 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * differential level held, common mode free
 vlevel vctrlp vctrln {level}
 
-* no operating point is solved, the outputs start at their levels
+* the outputs are pinned at their levels while the operating point is solved, because
+* a free output lets newton's first iterates overflow the varactor's charge expression
 .ic v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
 
 .save i(vlevel) v(ref) v(hold) v(vdd)
@@ -47,8 +48,8 @@ set wr_singlescale
 
 alterparam level=-0.4
 reset
-tran 10p 430n 0 20p uic
-if time[length(time)-1] < 430n - 1p
+tran 10p 135n 0 20p
+if time[length(time)-1] < 135n - 1p
   echo "error: transient stopped early at -0.4 V"
   quit 1
 end
@@ -56,8 +57,8 @@ wrdata spo_m04.dat i(vlevel) v(ref) v(hold) v(vdd)
 
 alterparam level=0
 reset
-tran 10p 430n 0 20p uic
-if time[length(time)-1] < 430n - 1p
+tran 10p 135n 0 20p
+if time[length(time)-1] < 135n - 1p
   echo "error: transient stopped early at 0 V"
   quit 1
 end
@@ -65,8 +66,8 @@ wrdata spo_0.dat i(vlevel) v(ref) v(hold) v(vdd)
 
 alterparam level=0.4
 reset
-tran 10p 430n 0 20p uic
-if time[length(time)-1] < 430n - 1p
+tran 10p 135n 0 20p
+if time[length(time)-1] < 135n - 1p
   echo "error: transient stopped early at +0.4 V"
   quit 1
 end
@@ -76,8 +77,8 @@ wrdata spo_p04.dat i(vlevel) v(ref) v(hold) v(vdd)
 alterparam level=0
 alterparam div_delay=20e-12
 reset
-tran 10p 430n 0 20p uic
-if time[length(time)-1] < 430n - 1p
+tran 10p 135n 0 20p
+if time[length(time)-1] < 135n - 1p
   echo "error: transient stopped early at 0 V with div delayed"
   quit 1
 end

@@ -39,7 +39,7 @@ Xbncoff vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 
 * source unit gate
 X4 vbp vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ copies the unit current into the pmos diode
-X4d vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4 $ one source unit
+X4d vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=1 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ one source unit
 X4off vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed regulator bias

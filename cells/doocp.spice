@@ -1,5 +1,3 @@
-.include ../build/ctrl.spice
-
 .subckt doocp vdd vss ref div vtank ibias en sel0 sel1 vctrlp vctrln
 xpfd vdd vss ref div hold up upb dn dnb chop chopb refck pfd
 xctrl vdd vss refck en bgood sel0 sel1 hold s0 s1 ctrl

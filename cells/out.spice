@@ -2,12 +2,12 @@
 Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow input keeps the tail low, so the pair stays saturated near vdd
 Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the reference unit
-Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-vt loads leave room above the inputs at 1.62 V
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends regp
 
 .subckt regn vdd vss sense ref out vbrp
@@ -21,24 +21,10 @@ Xlo out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 .subckt out vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp
 
 * source a
-Xa1 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4 $ unit: 100 uA within 0.2 V of vdd
-Xa2 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa3 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa4 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa5 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa6 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa7 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xa8 da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
+Xa da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319 $ 8 units of w=160 l=1: 100 uA each within 0.2 V of vdd, long for output resistance
 
 * source b
-Xb1 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb2 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb3 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb4 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb5 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb6 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb7 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
-Xb8 db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 ad=14.5 as=14.5 pd=101.4 ps=101.4
+Xb db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319
 
 * source choppers, make before break
 Xap fp pg2 da vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ 30 mV at 800 uA
@@ -73,24 +59,10 @@ Xyn qn pg2b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd
 Xyp qp pg1b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
 
 * sink x
-Xx1 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87 $ unit: 100 uA, gate set by the common-mode loop
-Xx2 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx3 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx4 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx5 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx6 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx7 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xx8 dx vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+Xx dx vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9 $ 8 units of w=20 l=0.5, gate set by the common-mode loop
 
 * sink y
-Xy1 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy2 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy3 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy4 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy5 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy6 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy7 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
-Xy8 dy vsink vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=2 ad=4.35 as=4.35 pd=30.87 ps=30.87
+Xy dy vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9
 
 * nmos regulators, each exchanged with its own sink
 Xrx vdd vss dx vrefn ox vbrp regn
@@ -105,8 +77,8 @@ Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * dump replica
-Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=4 m=16 ad=14.5 as=14.5 pd=101.4 ps=101.4 $ both sources' worth, more than both tails
-Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 m=2 ad=98.6 as=98.6 pd=684.9 ps=684.9 $ carries 2 to 16 units
+Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=374.1 as=374.1 pd=2617 ps=2617 $ both sources' worth, more than both tails
+Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.35 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ carries 2 to 16 units
 Xrr vdd vss dump vrefp gr vbrn regp
 
 * chopping phases

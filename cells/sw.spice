@@ -1,23 +1,11 @@
 .subckt sw vdd vss up upb dn dnb fp fn dump vbn vbnc
 
-* up tail, one common-centroid array with the down tail
-Xtu1 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ unit: w/l of 10 keeps the overdrive near 0.25 V at 100 uA
-Xtu2 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtu3 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtu4 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtu5 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtu6 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtu7 tu vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+* up tail, one common-centroid array of 7 units with the down tail
+Xtu tu vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=28 ad=21.02 as=21.02 pd=153.4 ps=153.4 $ 7 units of w=20 l=2: w/l of 10 keeps the overdrive near 0.25 V at 100 uA
 Xcu su vbnc tu vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45 $ cascode isolates the tail drain from the steering edges
 
 * down tail
-Xtd1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd2 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd3 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd4 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd5 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd6 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xtd7 td vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+Xtd td vbn vss vss sky130_fd_pr__nfet_01v8 w=140 l=2 nf=28 ad=21.02 as=21.02 pd=153.4 ps=153.4
 Xcd sd vbnc td vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=7.25 as=7.25 pd=51.45 ps=51.45
 
 * steering pairs
