@@ -23,10 +23,14 @@ xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 .options rshunt=1e12
+
+* the outputs start at the tank common mode and are pinned while the operating point is
+* solved, because a free output lets newton's first iterates overflow the varactor model
+.ic v(vctrlp)={vtank} v(vctrln)={vtank} v(xdut.xlf.zp)={vtank} v(xdut.xlf.zn)={vtank}
 .save v(xdut.hold) i(vdd) v(vctrlp) v(vctrln)
 
 .control
-tran 20p 1.3u 0 50p uic
+tran 20p 1.3u 0 50p
 if time[length(time)-1] < 1.3u - 1p
   echo "error: transient stopped early"
   quit 1

@@ -25,10 +25,10 @@ rdiv divsrc div 50
 
 vtankpin tank tankpin 0
 xdut vdd 0 ref div tankpin ibias en sel0 sel1 vctrlp vctrln doocp
-xvp1 tankpin vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvp2 tankpin vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn1 tankpin vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
-xvn2 tankpin vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp1 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 .options rshunt=1e12
 .save v(vdd) v(tank) v(vctrlp) v(vctrln) v(xdut.hold) v(xdut.vbn) i(vtankpin)

@@ -78,17 +78,76 @@ Design failures
        20 ps and 0.79 fC with 10 ps (ideal 0.70 fC).
      - The spo bench uses a 20 ps maximum step.
 
+Open failures
+-------------
+
+These were found by the first whole sign-off run on the schematic, named
+below as the run, and are not mended yet. Each stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - failure
+     - what was seen
+   * - Common-mode loop stuck with both outputs near 0 V.
+     - In some mismatch samples of the spo bench (tt, 700 uA, sample 1 at
+       -0.4 V) the outputs fell to -0.06 and 0.34 V with vsink at 1.01 V and
+       both NMOS regulators at their upper limit. The output followers then
+       cut off the amplifier's input pair, whose output rises, so the loop
+       has a second stable state. The offsets read tens of nanoseconds in
+       such samples.
+   * - Common-mode loop slow to leave saturation at ss, 1.62 V.
+     - Starting from zero with vtank at 1.0 V, the outputs overshoot to the
+       supply and the loop needs more than 10 us to recover (pump bench,
+       first slots at ss_cold, up to 612 mV of error) or does not settle
+       within the 6 us start-up run at 700 uA.
+   * - Common-mode error with a pump held on at 125 C.
+     - -26.8 mV at tt, 700 uA, vtank 0.8 V against the 25 mV limit. The
+       amplifier output runs out of range when it takes Icp/2 off the sinks.
+   * - Offset at the swing ends.
+     - 8.7 to 40 ps at 700 uA and 14.9 to 170 ps at 70 uA on nominal devices
+       at vtank 0.8 and 1.0 V (spo_tank_ends at tt). The output resistance of
+       the regulated cascodes is 1.5 to 3.9 Mohm per side at 700 uA (pump
+       bench, tt), where the budget needs 3 Mohm at 700 uA and 30 Mohm at
+       70 uA.
+   * - Phase margin not measured in some runs.
+     - The cmloop bench's operating point still overflows the varactor's
+       charge expression in 6 of 36 runs. The other runs give 62.8 degrees
+       or more.
+
 Run times
 ---------
+
+CPU time of one ngspice run at tt, from the runs behind the figures in this
+page. A whole sign-off run holds about 330 runs, of which the 180 mismatch
+samples of the spo row and the 18 start-up and lock runs take most of the time.
 
 .. list-table::
    :header-rows: 1
 
-   * - run
-     - CPU
-   * - spo, one sample (four passes of 135 ns)
-     - about 70 s
-   * - pump, one setting (45 us, no switching)
+   * - bench
+     - simulated time
+     - CPU of one run
+   * - spo, one sample
+     - four passes of 135 ns
+     - about 75 s
+   * - pump, one setting
+     - 45 us, pumps held
      - about 35 s
-   * - lock, one run (4.5 us)
-     - see below
+   * - cmloop, one setting
+     - ac sweep
+     - about 6 s
+   * - lock, one run
+     - 4.5 us
+     - about 10 min
+   * - startup, one run
+     - 6 us
+     - 10 to 15 min
+   * - idd
+     - 1.3 us, transistor logic
+     - about 7.5 min
+
+The longest single run is a start-up run at ss_cold. The whole run fits the
+two-hour limit of CI on eight cores but not on two, so the start-up and lock
+runs must shrink before a machine with fewer cores can carry CI.

@@ -42,7 +42,26 @@ their mismatch alternates in sign and cancels over two cycles.
 
 ## Results
 
-RESULTS_TABLE
+Figures on the schematic, from the whole sign-off run `signoff run
+signoff/doocp.toml` of this revision, except the supply current, which comes
+from `signoff sim signoff/doocp.toml idd --corner tt` after the idd bench
+started from pinned outputs. Every open row stands in `signoff/pending` with
+its reason.
+
+| row | limit | result | where | status |
+|---|---|---|---|---|
+| lock_typical | at most 3 us | 2.37 us (+5 % and -5 %) | tt | met |
+| lock_corners | at most 3 us | 2.37 us at tt, 2.09 us at ff_hot +5 %, no lock in 3.8 us at ss_cold and at ff_hot -5 % | all corners | open |
+| supply_current | at most 5 mA | 3.28 mA | tt, 700 uA | met |
+| icp_accuracy | within 10 % | -1.4 to +9.8 % at tt and ff_hot, up to -195 % at ss_cold with vtank 1.0 V | all | open |
+| cm_error | within 25 mV | -26.8 mV at tt (125 C, pump held on), up to 612 mV at ss_cold | all | open |
+| cm_phase_margin | at least 55 deg | 62.8 deg or more in 30 of 36 runs, 6 runs without an operating point | all | open |
+| startup | at most 10 us | 3.1 to 4.1 us at tt and ff_hot, not settled in 6 us at ss_cold, 700 uA | all | open |
+| startup_enable_late (project row) | at most 10 us | not settled in 6 us at ss_cold, 700 uA | all | open |
+| spo | within 15 ps, 3 sigma | not measured: 23 of 180 mismatch samples without an operating point, others up to tens of ns at the swing ends | all | open |
+| spo_tank_ends (project row) | within 15 ps | 170 ps at tt (70 uA, vtank 0.8 V), 243 ps at ss_cold (700 uA, vtank 1.0 V) | all | open |
+| model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
+| logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
 ## Use
 
