@@ -1,21 +1,21 @@
 .subckt regp vdd vss sense ref out vbrn
 Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow input keeps the tail low, so the pair stays saturated near vdd
-Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the sensing input
 Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the reference unit
 Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other load
+Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for regulator gain
+Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for regulator gain
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for regulator gain
+Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for regulator gain
 .ends regp
 
 .subckt regn vdd vss sense ref out vbrp
-Xi1 out sense t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xi2 b ref t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xi1 out sense t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos input reads a node 0.25 V above vss
+Xi2 b ref t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sensing input
 Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the regulator bias
-Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xlo out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the other load
+Xlo out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the reference side
 .ends regn
 
 .subckt out vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp
@@ -24,92 +24,92 @@ Xlo out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4
 Xa da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319 $ 8 units of w=160 l=1: 100 uA each within 0.2 V of vdd, long for output resistance
 
 * source b
-Xb db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319
+Xb db vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319 $ same as source a
 
 * source choppers, make before break
 Xap fp pg2 da vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ 30 mV at 800 uA
-Xan fn pg1 da vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6
-Xbn fn pg2 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6
-Xbp fp pg1 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6
+Xan fn pg1 da vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ same as the first chopper switch
+Xbn fn pg2 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ same as the first chopper switch
+Xbp fp pg1 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ same as the first chopper switch
 
 * pmos cascodes
 Xcp vctrlp gcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 ad=98.6 as=98.6 pd=684.9 ps=684.9 $ low vt puts the gate within the regulator's range at ss
-Xcn vctrln gcn fn vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 ad=98.6 as=98.6 pd=684.9 ps=684.9
+Xcn vctrln gcn fn vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 ad=98.6 as=98.6 pd=684.9 ps=684.9 $ same as the p-side cascode
 
 * pmos regulators, each exchanged with its own source
-Xra vdd vss da vrefp oa vbrn regp
-Xrb vdd vss db vrefp ob vbrn regp
-Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xra vdd vss da vrefp oa vbrn regp $ regulator of its own source or sink
+Xrb vdd vss db vrefp ob vbrn regp $ regulator of its own source or sink
+Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
 
 * nmos cascodes
-Xkp vctrlp gkp qp vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6
-Xkn vctrln gkn qn vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6
+Xkp vctrlp gkp qp vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ low-vt nmos cascode, gate within the regulator range at ss
+Xkn vctrln gkn qn vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ low-vt nmos cascode, gate within the regulator range at ss
 
 * sink choppers
 Xxp qp pg2b dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ 30 mV at 800 uA
-Xxn qn pg1b dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xyn qn pg2b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
-Xyp qp pg1b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45
+Xxn qn pg1b dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ same as the first sink chopper switch
+Xyn qn pg2b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ same as the first sink chopper switch
+Xyp qp pg1b dy vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ same as the first sink chopper switch
 
 * sink x
 Xx dx vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9 $ 8 units of w=20 l=0.5, gate set by the common-mode loop
 
 * sink y
-Xy dy vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9
+Xy dy vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9 $ same as sink x
 
 * nmos regulators, each exchanged with its own sink
-Xrx vdd vss dx vrefn ox vbrp regn
-Xry vdd vss dy vrefn oy vbrp regn
-Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xrx vdd vss dx vrefn ox vbrp regn $ regulator of its own source or sink
+Xry vdd vss dy vrefn oy vbrp regn $ regulator of its own source or sink
+Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
+Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
 
 * dump replica
 Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=374.1 as=374.1 pd=2617 ps=2617 $ both sources' worth, more than both tails
 Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.35 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ carries 2 to 16 units
-Xrr vdd vss dump vrefp gr vbrn regp
+Xrr vdd vss dump vrefp gr vbrn regp $ regulator of its own source or sink
 
 * chopping phases
-Xn1a p1 chopb n1a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn1b n1a p2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn1c p1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xn1d p1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xn2a p2 chop n2a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn2b n2a p1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xn2c p2 chop vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xn2d p2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
-Xi1n p1x p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xi1p p1x p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xi2n p1d p1x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xi2p p1d p1x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xi3n p1bd p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xi3p p1bd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xi4n p2x p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xi4p p2x p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xi5n p2d p2x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xi5p p2d p2x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xi6n p2bd p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xi6p p2bd p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xn1a p1 chopb n1a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
+Xn1b n1a p2d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
+Xn1c p1 chopb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
+Xn1d p1 p2d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
+Xn2a p2 chop n2a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
+Xn2b n2a p1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
+Xn2c p2 chop vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
+Xn2d p2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
+Xi1n p1x p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay and drive of the chopping phases
+Xi1p p1x p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
+Xi2n p1d p1x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
+Xi2p p1d p1x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ delay and drive of the chopping phases
+Xi3n p1bd p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
+Xi3p p1bd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
+Xi4n p2x p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay and drive of the chopping phases
+Xi4p p2x p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
+Xi5n p2d p2x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
+Xi5p p2d p2x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ delay and drive of the chopping phases
+Xi6n p2bd p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
+Xi6p p2bd p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
 
 * switch drivers
 Xd1n pg1 p1x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.5 pF of chopper gate
-Xd1p pg1 p1x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xd2n pg2 p2x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xd2p pg2 p2x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xd3n pg1b p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd3p pg1b p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xd4n pg2b p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xd4p pg2b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xd1p pg1 p1x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the pmos chopper gates
+Xd2n pg2 p2x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the pmos chopper gates
+Xd2p pg2 p2x vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives the pmos chopper gates
+Xd3n pg1b p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the sink chopper gates
+Xd3p pg1b p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the sink chopper gates
+Xd4n pg2b p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the sink chopper gates
+Xd4p pg2b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the sink chopper gates
 .ends out
