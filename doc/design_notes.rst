@@ -146,8 +146,12 @@ samples of the spo row and the 18 start-up and lock runs take most of the time.
      - 10 to 15 min
    * - idd
      - 1.3 us, transistor logic
-     - about 7.5 min
+     - about 3.5 min
 
-The longest single run is a start-up run at ss_cold. The whole run fits the
-two-hour limit of CI on eight cores but not on two, so the start-up and lock
-runs must shrink before a machine with fewer cores can carry CI.
+A whole ``bash .ci/run`` in a fresh clone with an empty HOME took 60 min 41 s
+of wall time on eight cores (441 CPU-minutes), of which ``signoff run`` took
+3636 s. The longest single run in it was the lock run at tt with a -5 %
+frequency error, 937 s of wall time while the machine was fully loaded. The
+whole run fits the two-hour limit of CI on eight cores but not on two, so the
+start-up and lock runs must shrink before a machine with fewer cores can carry
+CI.

@@ -43,10 +43,8 @@ their mismatch alternates in sign and cancels over two cycles.
 ## Results
 
 Figures on the schematic, from the whole sign-off run `signoff run
-signoff/doocp.toml` of this revision, except the supply current, which comes
-from `signoff sim signoff/doocp.toml idd --corner tt` after the idd bench
-started from pinned outputs. Every open row stands in `signoff/pending` with
-its reason.
+signoff/doocp.toml` that `bash .ci/run` made in a fresh clone of this
+revision. Every open row stands in `signoff/pending` with its reason.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
