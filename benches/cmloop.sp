@@ -23,12 +23,11 @@ Vdnb dnb 0 {vdd}
 Vchop chop 0 {vdd}
 Vchopb chopb 0 0
 
-* blocks, instance lines to be checked against cells/doocp.spice
+* blocks as in cells/doocp.spice
 Xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
 Xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
 Xout vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn ibias vbrp out
 Xlf vctrlp vctrln vss lf
-* end of block instances
 
 Xvarp1 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
 Xvarp2 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1

@@ -51,7 +51,8 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 vdiff vctrlp vctrln pwl(0 -0.4 {6*slot} -0.4 {6*slot+10n} 0 {9*slot} 0 {9*slot+10n} 0.4
 + {12*slot} 0.4 {12*slot+10n} 0.3 {13*slot} 0.3 {13*slot+10n} -0.4 {14*slot} -0.4 {14*slot+10n} -0.3)
 
-* the kernel starts from the tank common mode, so no operating point is solved
+* no operating point is solved, so the outputs start from their first level and every other
+* node from zero
 .ic v(vctrlp)={vtank-0.2} v(vctrln)={vtank+0.2} v(xlf.zp)={vtank-0.2} v(xlf.zn)={vtank+0.2}
 
 .save v(vctrlp) v(vctrln) v(tank) v(icp) i(vdiff)
