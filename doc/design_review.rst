@@ -110,8 +110,8 @@ A second review of the corrected plan raised three more cases.
      - Chopping carries the chopped drain capacitances across the regulator offsets in the same direction each cycle, and their charge does not cancel (about 57 ps at 70 uA for 2 mV and 1 pF).
      - serious
      - Each regulating amplifier senses the drain of the source or sink it serves and is exchanged with it. Its output is switched between the two cascode gates by the chopping phases. Each chopped drain then keeps its voltage, and the fold nodes alternate.
-     - fixed
-     - spo row over mismatch (30 samples)
+     - fixed in the circuit, not yet shown
+     - spo row over mismatch (30 samples), which is still open for other causes and listed
    * - S2
      - A lock run that ends soon after release lets a loop that never locks pass.
      - serious
