@@ -52,8 +52,10 @@ end
 meas tran release when v(xdut.hold)=0.9 fall=last
 meas tran cmlast when cm=0.025 cross=last
 meas tran biaslast when bias=0.005 cross=last
-meas tran itankmax max i(vtankpin)
-meas tran itankmin min i(vtankpin)
+* the first 10 ns are skipped, because the uic start steps vtank onto the follower gate in one
+* time step, which no tank bias can do
+meas tran itankmax max i(vtankpin) from=10n to=6u
+meas tran itankmin min i(vtankpin) from=10n to=6u
 
 let settle_us = 1e6*max(max(release, cmlast), biaslast)
 let vtank_peak_na = 1e9*max(abs(itankmax), abs(itankmin))

@@ -64,7 +64,7 @@ below. No limit was eased.
      - The overlap pulse cannot stay within 150 to 250 ps, because gate delays spread 1.9 to 2.7 times between ff at 125 C and ss at -40 C.
      - minor
      - The window is widened to 120 to 400 ps, with tails matched within 1 % at 3 sigma. The measured overlap is 233 ps at tt, 335 ps at ss and -40 C and 189 ps at ff and 125 C, with up and down equal within 0.5 ps.
-     - pfd bench (benches/pfd.sp) and the spo row at ss_cold
+     - benches/pfd.sp, run by hand at tt, ss and -40 C, ff and 125 C (not yet a sign-off bench), and the spo row at ss_cold
    * - R11
      - Chopping turns the 3-sigma source mismatch (about 10 uA at 700 uA) into a line at half the reference frequency of about -48 dBc. The reference-spur row does not see it.
      - minor
