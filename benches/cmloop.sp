@@ -1,6 +1,8 @@
 doocp common-mode loop gain with the loop filter and varactors attached
 .param vdd=1.8 vtank=0.9 icp_ua=700
 
+.include cells/core.spice
+
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge
 * expression, which ngspice reports as errors.
@@ -23,10 +25,6 @@ Vdnb dnb 0 {vdd}
 Vchop chop 0 {vdd}
 Vchopb chopb 0 0
 
-* blocks as in cells/doocp.spice
-Xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
-Xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
-Xout vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn ibias vbrp out
 Xlf vctrlp vctrln vss lf
 
 Xvarp1 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
@@ -34,10 +32,10 @@ Xvarp2 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
 Xvarn1 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
 Xvarn2 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
 
-* The loop is broken at the follower gates of cmfb, where the load is a gate alone, so a
+* The loop is broken at the follower gates of cmfb (the core's sense pins), where the load is a gate alone, so a
 * series voltage injection on each side gives the loop gain exactly. vsink is not a usable
 * break point because the diode inside cmfb keeps it low-impedance.
-Xcmfb vdd vss en sensep sensen vtank icm vsink cmfb
+Xcore vdd vss ibias en s0 s1 bgood up upb dn dnb chop chopb vtank vctrlp vctrln sensep sensen core
 Vinjp sensep vctrlp 0 ac 1
 Vinjn sensen vctrln 0 ac 1
 

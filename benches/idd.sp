@@ -3,6 +3,7 @@ doocp supply current at zero phase error
 .param vdd=1.8 vtank=0.9 icp_ua=700
 
 .include build/ctrl.spice
+.include cells/core.spice
 .include cells/doocp.spice
 
 vdd vdd 0 {vdd}

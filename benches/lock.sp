@@ -2,6 +2,7 @@ doocp closed-loop lock from a VCO frequency error, divide by 16
 .param icp_ua=700 vtank=0.9 ferr_pct=5 vdd=1.8
 
 .include rtl/ctrl_cosim.spice
+.include cells/core.spice
 .include cells/doocp.spice
 
 * the kit varactor fails the operating point (singular matrix at its inner node) and can stop

@@ -3,6 +3,8 @@ doocp pump current, common mode and output resistance over the swing
 .param vdd=1.8 vtank=0.9 icp_ua=700
 .param slot=3u
 
+.include cells/core.spice
+
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
 ib 0 ibias 10u
@@ -35,10 +37,7 @@ rdnb dnbx dnb 50
 rch chopx chop 50
 rchb chopbx chopb 50
 
-xbias vdd 0 ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
-xsw vdd 0 up upb dn dnb fp fn dump vbn vbnc sw
-xout vdd 0 chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn ibias vbrp out
-xcmfb vdd 0 en vctrlp vctrln tank icm vsink cmfb
+xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank vctrlp vctrln vctrlp vctrln core
 xlf vctrlp vctrln 0 lf
 
 * varactor pair on each side

@@ -3,6 +3,8 @@ doocp static phase offset from net charge per cycle at zero phase error
 .param vdd=1.8 vtank=0.9 icp_ua=700
 .param level=0 ref_delay=0 div_delay=0
 
+.include cells/core.spice
+
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
 ib 0 ibias 10u
@@ -20,10 +22,7 @@ vdiv divsrc 0 pulse(0 {vdd} {1n+div_delay} 100p 100p 4.9n 10n)
 rdiv divsrc div 50
 
 xpfd vdd 0 ref div hold up upb dn dnb chop chopb refck pfd
-xbias vdd 0 ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
-xsw vdd 0 up upb dn dnb fp fn dump vbn vbnc sw
-xout vdd 0 chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn ibias vbrp out
-xcmfb vdd 0 en vctrlp vctrln tank icm vsink cmfb
+xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank vctrlp vctrln vctrlp vctrln core
 xlf vctrlp vctrln 0 lf
 cref refck 0 30f
 

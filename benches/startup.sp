@@ -4,6 +4,7 @@ doocp start-up from zero, en tied high through the supply ramp or rising after i
 .param en_us=0
 
 .include rtl/ctrl_cosim.spice
+.include cells/core.spice
 .include cells/doocp.spice
 
 * supply ramp over 1 us from zero
