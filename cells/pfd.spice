@@ -33,8 +33,12 @@ Xlogic vdd vss qb logic pfd_inv wn=0.84 wp=1.68 $ drives the reset nand, keeps i
 .ends
 
 * tspc divide by two, the last stage output fed back as d
-.subckt pfd_toggle vdd vss clk qb
-Xp1 charge qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light first stage, one event a cycle
+* reset holds the first stage low, so qb falls on the next clock and the first edge after reset
+* always raises qb
+.subckt pfd_toggle vdd vss clk reset qb
+Xp0 feed reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ opens the precharge stack in reset, so xn0 does not fight it
+Xn0 first reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static reset
+Xp1 charge qb feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light first stage, one event a cycle
 Xp2 first clk charge vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as p1
 Xn1 first qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, discharges first stage
 Xp3 second clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ precharge while clock is low
@@ -91,11 +95,11 @@ Xdivck2 vdd vss divck_b divck pfd_inv wn=1 wp=2 $ dummy, same as xrefck2
 Xdivckn vss divck vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate load, 30 fF with xdivckp
 Xdivckp vdd divck vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.6 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ same as xdivckn
 
-* chopping phases on the falling edge of ref
+* chopping phases on the falling edge of ref, parked while hold is high
 Xchopclk vdd vss ref_copy chop_clock pfd_inv wn=0.84 wp=1.68 $ sharp toggle clock
 Xdivchopclk vdd vss div_copy div_chop_clock pfd_inv wn=0.84 wp=1.68 $ dummy, same as xchopclk
-Xtoggle vdd vss chop_clock toggle_qb pfd_toggle
-Xdivtoggle vdd vss div_chop_clock div_toggle_qb pfd_toggle $ dummy, same load as xtoggle
+Xtoggle vdd vss chop_clock hold toggle_qb pfd_toggle
+Xdivtoggle vdd vss div_chop_clock hold div_toggle_qb pfd_toggle $ dummy, same load as xtoggle
 Xchopout vdd vss toggle_qb chop chopb pfd_driver
 
 .ends
