@@ -1,10 +1,28 @@
 doocp static phase offset from net charge per cycle at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param level=0 ref_delay=0 div_delay=0
+.param period=10n settle=10 measured=4 calibrated=6
+
+* reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
+* operating point, each later one with a ramp cycle, and every level then runs settle plus
+* measured cycles. Level 0 adds calibrated cycles with div 20 ps late.
+.param first=1
+.param zero_at={first+settle+measured}
+.param late_at={zero_at+1+settle+measured}
+.param high_at={late_at+calibrated}
+.param stop_at={high_at+1+settle+measured}
+.param stop={stop_at*period}
+.csparam stop={stop_at*period}
 
 .include cells/core.spice
 
+* the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
+* gmin and source stepping are off because their iterates overflow the varactor's charge expression.
+* trtol=1 lets the truncation error place fine steps at the pump edges alone, so the maximum
+* step can be long. The default trtol with a 20 ps maximum step read the calibration 6 % low.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1
+
+* supplies and bias
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
 ib 0 ibias 10u
@@ -12,19 +30,27 @@ ven en 0 {vdd}
 vs0 s0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
 vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
 
-* the pfd is released once the operating point holds
-vhold hold 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+* pfd held through the operating point, released before the first cycle
+vhold holdsrc 0 pwl(0 {vdd} 5n {vdd} 5.1n 0)
+rhold holdsrc hold 50
 
-* ref and div in phase, each through its own 50 ohm
-vref refsrc 0 pulse(0 {vdd} {1n+ref_delay} 100p 100p 4.9n 10n)
+* ref and div in phase, div 20 ps late from cycle late_at until cycle high_at. The switch
+* falls a quarter period ahead of a ref edge, where div is low in both copies.
+vref refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
 rref refsrc ref 50
-vdiv divsrc 0 pulse(0 {vdd} {1n+div_delay} 100p 100p 4.9n 10n)
+vdivon diveven 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
+vdivlate divlate 0 pulse(0 {vdd} 1.02n 100p 100p 4.9n {period})
+bdiv divsrc 0 v = (time > {1n+late_at*period-2.5n} && time < {1n+high_at*period-2.5n}) ? v(divlate) : v(diveven)
 rdiv divsrc div 50
 
 xpfd vdd 0 ref div hold up upb dn dnb chop chopb refck pfd
-xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank vctrlp vctrln vctrlp vctrln core
-xlf vctrlp vctrln 0 lf
 cref refck 0 30f
+
+* the core's own output current is read between its pins and the outputs
+xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank corep coren corep coren core
+vpinp corep vctrlp 0
+vpinn coren vctrln 0
+xlf vctrlp vctrln 0 lf
 
 * varactor pair on each side
 xvp1 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
@@ -32,55 +58,26 @@ xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
-* differential level held, common mode free
-vlevel vctrlp vctrln {level}
+* differential level -0.4, 0 and +0.4 V, common mode free. Each 2 ns ramp lies between the
+* phase comparison and the chopper edge of the first settling cycle.
+vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3n} 0
++ {1n+high_at*period+1n} 0 {1n+high_at*period+3n} 0.4)
 
-* the outputs are pinned at their levels while the operating point is solved, because
-* a free output lets newton's first iterates overflow the varactor's charge expression
-.ic v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
+.nodeset v(vctrlp)={vtank-0.2} v(vctrln)={vtank+0.2} v(corep)={vtank-0.2} v(coren)={vtank+0.2}
+.nodeset v(xlf.zp)={vtank-0.2} v(xlf.zn)={vtank+0.2}
 
-.save i(vlevel) v(ref) v(hold) v(vdd)
+.save i(vpinp) i(vpinn) v(vctrlp) v(vctrln) v(ref) v(div) v(hold) v(vdd)
 
 .control
 set wr_vecnames
 set wr_singlescale
-
-alterparam level=-0.4
-reset
-tran 10p 135n 0 20p
-if time[length(time)-1] < 135n - 1p
-  echo "error: transient stopped early at -0.4 V"
+tran 10p $&stop 0 1n
+if time[length(time)-1] < stop - 1p
+  echo "error: transient stopped early"
   quit 1
 end
-wrdata spo_m04.dat i(vlevel) v(ref) v(hold) v(vdd)
-
-alterparam level=0
-reset
-tran 10p 135n 0 20p
-if time[length(time)-1] < 135n - 1p
-  echo "error: transient stopped early at 0 V"
-  quit 1
-end
-wrdata spo_0.dat i(vlevel) v(ref) v(hold) v(vdd)
-
-alterparam level=0.4
-reset
-tran 10p 135n 0 20p
-if time[length(time)-1] < 135n - 1p
-  echo "error: transient stopped early at +0.4 V"
-  quit 1
-end
-wrdata spo_p04.dat i(vlevel) v(ref) v(hold) v(vdd)
-
-* calibration step of exactly 20 ps on div
-alterparam level=0
-alterparam div_delay=20e-12
-reset
-tran 10p 135n 0 20p
-if time[length(time)-1] < 135n - 1p
-  echo "error: transient stopped early at 0 V with div delayed"
-  quit 1
-end
-wrdata spo_cal.dat i(vlevel) v(ref) v(hold) v(vdd)
+let ipin = i(vpinp) - i(vpinn)
+wrdata spo.dat ipin v(vctrlp) v(vctrln) v(ref) v(div) v(hold) v(vdd)
+quit 0
 .endc
 .end

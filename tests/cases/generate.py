@@ -2,7 +2,7 @@
 """Synthetic wrdata files with known answers for the measurement tests.
 
 Run as `python3 tests/cases/generate.py FOLDER` to write one locking run and one
-set of spo passes for inspection.
+spo run for inspection.
 """
 import sys
 from pathlib import Path
@@ -33,9 +33,10 @@ def pwl_step_down(time, edge=EDGE, vdd=VDD):
 
 def pwl_pulse_train(starts, widths, amplitude, ramp=20e-12):
     times, values = [0.0], [0.0]
-    for start, width in zip(starts, widths):
+    amplitudes = np.broadcast_to(amplitude, np.shape(starts))
+    for start, width, height in sorted(zip(starts, widths, amplitudes)):
         times += [start, start + ramp, start + ramp + width, start + 2 * ramp + width]
-        values += [0.0, amplitude, amplitude, 0.0]
+        values += [0.0, height, height, 0.0]
     return np.array(times), np.array(values)
 
 
@@ -98,51 +99,164 @@ def locking_div_edges(lock_after, final_error=3e-12, stop=4.5e-6, release=RELEAS
     return ref_rises + errors
 
 
-# spo passes
+# spo runs
 
-SPO_NAMES = ["i(vlevel)", "v(ref)", "v(hold)", "v(vdd)"]
+SPO_NAMES = ["ipin", "v(vctrlp)", "v(vctrln)", "v(ref)", "v(div)", "v(hold)", "v(vdd)"]
+SPO_LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
+SPO_RELEASE = 5.05e-9
 
 
-def write_spo_pass(path, icp=700e-6, div_delay=0.0, ref_delay=0.0, up_excess=0.0,
-                   chop_charge=2e-15, release=300.05e-9, stop=450e-9, overlap=250e-12,
-                   layout="single"):
-    """One spo pass: pump current through the floating source, which carries (Ip - In)/2.
+def spo_schedule(settle=8, measured=4, calibrated=6):
+    """Cycle plan of the spo bench: (first cycle, level name, calibrated) per run of cycles.
 
-    Up and down pulses last from their own edge until the later edge plus the overlap.
-    up_excess widens every up pulse alone. The chopper adds a charge of alternating sign
-    at every falling ref edge.
+    Every level after the first starts with one ramp cycle, which the plan gives as level None.
     """
-    clock = reference_edges(stop)
-    comparisons = clock[clock > release]
-    ref_rises = comparisons + ref_delay
-    div_rises = comparisons + div_delay
-    resets = np.maximum(ref_rises, div_rises) + overlap
-    up = pwl_pulse_train(ref_rises, resets - ref_rises + up_excess, icp / 2)
-    down = pwl_pulse_train(div_rises, resets - div_rises, -icp / 2)
-    chop_times = clock + PERIOD / 2
-    chop_signs = np.where(np.arange(len(clock)) % 2 == 0, 1.0, -1.0)
-    chop = pwl_pulse_train(chop_times, np.zeros(len(clock)), 1.0, ramp=50e-12)
-    ref = pwl_clock(clock + ref_delay, clock + ref_delay + PERIOD / 2)
-    hold = pwl_step_down(release)
+    plan = [(1, "m04", False)]
+    cycle = 1 + settle + measured
+    plan += [(cycle, None, False), (cycle + 1, "0", False)]
+    cycle += 1 + settle + measured
+    plan.append((cycle, "0", True))
+    cycle += calibrated
+    plan += [(cycle, None, False), (cycle + 1, "p04", False)]
+    return plan, cycle + 1 + settle + measured
+
+
+def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6, cycles=None,
+              calibration_delay=20e-12, calibrated_skew=0.0, overlap=250e-12, settle_error=30e-15,
+              hold_falls=True, excursion=None, layout="single"):
+    """One spo run with the pin current Ip - In, as the bench writes it.
+
+    levels maps m04, 0 and p04 to their settings: skew (s) widens every up pulse when positive
+    and every down pulse when negative, chop (C) is the chopper charge that alternates in sign
+    at every falling ref edge, drift (V) is the common-mode change across the measured cycles.
+    calibrated_skew adds to the skew of the calibrated cycles alone. Settling cycles carry
+    settle_error each, which the measurement must skip. excursion moves both outputs by that
+    many volts for 1 ns in the last measured cycle of level 0.
+    """
+    levels = levels or {}
+    plan, stop_cycle = spo_schedule(settle, measured, calibrated)
+    if cycles is not None:
+        stop_cycle = cycles
+    values = dict(SPO_LEVELS)
+    clock = np.arange(stop_cycle) * PERIOD + 1e-9
+    stop = stop_cycle * PERIOD
+
+    def run_of(cycle):
+        return [entry for entry in plan if entry[0] <= max(cycle, 1)][-1]
+
+    up_starts, up_widths, down_starts, down_widths = [], [], [], []
+    extra_starts, extra_charges = [], []
+    div_rises = clock.copy()
+    level_times, level_values = [0.0], [values["m04"]]
+    cm_times, cm_values = [0.0], [0.9]
+    common = 0.9
+    for cycle, edge in enumerate(clock):
+        first, name, late = run_of(cycle)
+        if late:
+            div_rises[cycle] += calibration_delay
+        if cycle == 0:
+            continue
+        setting = levels.get(name or "0", {})
+        if name is None:
+            following = run_of(cycle + 1)[1]
+            level_times += [edge + 1e-9, edge + 3e-9]
+            level_values += [level_values[-1], values[following]]
+            extra_starts.append(edge + 1e-9)
+            extra_charges.append(-400e-15)
+            continue
+        skew = setting.get("skew", 0.0) + (calibrated_skew if late else 0.0)
+        reset = max(edge, div_rises[cycle]) + overlap
+        up_starts.append(edge)
+        up_widths.append(reset - edge + max(skew, 0.0))
+        down_starts.append(div_rises[cycle])
+        down_widths.append(reset - div_rises[cycle] + max(-skew, 0.0))
+        chop = setting.get("chop", 0.0)
+        extra_starts.append(edge + PERIOD / 2)
+        extra_charges.append(chop if cycle % 2 else -chop)
+        if not late and cycle - first < settle:
+            extra_starts.append(edge + 3e-9)
+            extra_charges.append(settle_error)
+        slope = setting.get("drift", 0.0) / (measured * PERIOD)
+        common += slope * PERIOD
+        cm_times.append(edge + PERIOD * 0.75)
+        cm_values.append(common)
+
+    ramp = 20e-12
+    up = pwl_pulse_train(up_starts, np.array(up_widths) - ramp, icp)
+    down = pwl_pulse_train(down_starts, np.array(down_widths) - ramp, -icp)
+    extra = pwl_pulse_train(extra_starts, np.zeros(len(extra_starts)), np.array(extra_charges) / 50e-12,
+                            ramp=50e-12)
+    level = (np.array(level_times), np.array(level_values))
+    cm = (np.array(cm_times), np.array(cm_values))
+    ref = pwl_clock(clock, clock + PERIOD / 2)
+    div = pwl_clock(div_rises, div_rises + PERIOD / 2)
+    hold = pwl_step_down(SPO_RELEASE) if hold_falls else (np.array([0.0]), np.array([VDD]))
     vdd = (np.array([0.0]), np.array([VDD]))
 
-    time, (up_i, down_i, chop_shape, ref_v, hold_v, vdd_v) = sample([up, down, chop, ref, hold, vdd], stop)
-    sign = np.interp(time, chop_times, chop_signs)
-    sign = np.where(sign >= 0, 1.0, -1.0)
-    current = up_i + down_i + chop_shape * sign * chop_charge / 50e-12
-    write_wrdata(path, time, [current, ref_v, hold_v, vdd_v], SPO_NAMES, layout)
+    bump = (np.array([0.0]), np.array([0.0]))
+    if excursion is not None:
+        edge = clock[plan[2][0] + settle + measured - 1]
+        bump = (edge + np.array([0.0, 6e-9, 6.1e-9, 6.9e-9, 7e-9]), np.array([0.0, 0.0, 1.0, 1.0, 0.0]))
+    time, (up_i, down_i, extra_i, level_v, cm_v, ref_v, div_v, hold_v, vdd_v, bump_v) = sample(
+        [up, down, extra, level, cm, ref, div, hold, vdd, bump], stop)
+    current = up_i + down_i + extra_i
+    positive = cm_v + level_v / 2
+    negative = cm_v - level_v / 2
+    if excursion is not None:
+        positive += bump_v * excursion
+        negative += bump_v * excursion
+    write_wrdata(path, time, [current, positive, negative, ref_v, div_v, hold_v, vdd_v], SPO_NAMES, layout)
 
 
-def write_spo(folder, levels, calibration=None, **common):
-    """levels maps m04, 0 and p04 to the keyword arguments of their pass."""
-    folder = Path(folder)
-    files = {"m04": "spo_m04.dat", "0": "spo_0.dat", "p04": "spo_p04.dat"}
-    for name, filename in files.items():
-        write_spo_pass(folder / filename, **{**common, **levels.get(name, {})})
-    if calibration is None:
-        calibration = {**levels.get("0", {})}
-        calibration["div_delay"] = calibration.get("div_delay", 0.0) + 20e-12
-    write_spo_pass(folder / "spo_cal.dat", **{**common, **calibration})
+# common-mode recovery runs
+
+RECOVER_NAMES = ["v(vctrlp)", "v(vctrln)", "v(tank)"]
+
+
+def write_recover(path, start=0.0, tank=0.9, tau=0.2e-6, ring=0.0, stop=3e-6, differential=0.1,
+                  points=3001, layout="single"):
+    """Common mode relaxing from start to tank with time constant tau.
+
+    ring adds a cosine of that period with the same decay. Without ringing the common mode
+    is back within 25 mV of tank at tau * ln(|start - tank| / 25 mV).
+    """
+    time = np.linspace(0, stop, points)
+    decay = np.exp(-time / tau)
+    shape = decay * np.cos(2 * np.pi * time / ring) if ring else decay
+    common = tank + (start - tank) * shape
+    write_wrdata(path, time, [common + differential / 2, common - differential / 2, np.full(points, tank)],
+                 RECOVER_NAMES, layout)
+
+
+# chopper runs
+
+CHOPPER_NAMES = ["i(vlevel)", "v(chop)"]
+
+
+def write_chopper(path, icp=700e-6, residual=0.0, ripple=0.0, exchange=0.0, cycles=24, drift=0.0,
+                  toggle=True, layout="single"):
+    """Floating-source current of a chopped pump, which carries (Ip - In)/2.
+
+    residual and ripple are in seconds of pump current: every cycle carries icp/2 * residual,
+    and alternate cycles add and take icp/2 * ripple. drift (s per cycle) makes the residual
+    grow through the run. Each chopper edge adds a spike of exchange (C) in alternating sign.
+    """
+    edges_at = 6e-9 + np.arange(cycles + 1) * PERIOD
+    levels = np.where(np.arange(cycles + 1) % 2 == 0, 0.0, VDD) if toggle else np.zeros(cycles + 1)
+    times, values = [0.0], [VDD if toggle else 0.0]
+    for edge, level in zip(edges_at, levels):
+        times += [edge - EDGE / 2, edge + EDGE / 2]
+        values += [values[-1], level]
+    chop = (np.array(times), np.array(values))
+
+    starts, charges = [], []
+    for index, edge in enumerate(edges_at[:-1]):
+        sign = 1.0 if index % 2 else -1.0
+        starts += [edge + 0.2e-9, edge + 4e-9]
+        charges += [sign * exchange, icp / 2 * (residual + drift * index + sign * ripple)]
+    current = pwl_pulse_train(starts, np.full(len(starts), 0.5e-9), np.array(charges) / 0.52e-9)
+    time, (current_i, chop_v) = sample([current, chop], edges_at[-1] + 1e-9)
+    write_wrdata(path, time, [current_i, chop_v], CHOPPER_NAMES, layout)
 
 
 if __name__ == "__main__":
@@ -152,4 +266,4 @@ if __name__ == "__main__":
     (out / "lock").mkdir(parents=True, exist_ok=True)
     (out / "spo").mkdir(parents=True, exist_ok=True)
     write_lock(out / "lock" / "lock.dat", locking_div_edges(1.2e-6))
-    write_spo(out / "spo", {"p04": {"div_delay": 20e-12}})
+    write_spo(out / "spo" / "spo.dat", {"p04": {"skew": 20e-12}})
