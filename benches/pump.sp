@@ -1,10 +1,16 @@
 doocp pump current, common mode and output resistance over the swing
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param slot=3u
+.param up_on=0 down_on=0
 
 .include cells/core.spice
 
+* the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
+* gmin and source stepping are off because their iterates overflow the varactor's charge expression.
+* With the default reltol the pin currents scattered by 5 uA from one level to the next.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-6 vntol=1e-9 abstol=1e-15
+
+* supplies and bias
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
 ib 0 ibias 10u
@@ -14,20 +20,11 @@ vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
 vicp icp 0 {icp_ua}
 ricp icp 0 1meg
 
-* three slots of start-up, then levels -0.4, 0 and +0.4 V, each idle, up and down,
-* then +0.3, -0.4 and -0.3 V idle
-vup upx 0 pwl(0 0 {4*slot} 0 {4*slot+1n} {vdd} {5*slot} {vdd} {5*slot+1n} 0
-+ {7*slot} 0 {7*slot+1n} {vdd} {8*slot} {vdd} {8*slot+1n} 0
-+ {10*slot} 0 {10*slot+1n} {vdd} {11*slot} {vdd} {11*slot+1n} 0)
-vupb upbx 0 pwl(0 {vdd} {4*slot} {vdd} {4*slot+1n} 0 {5*slot} 0 {5*slot+1n} {vdd}
-+ {7*slot} {vdd} {7*slot+1n} 0 {8*slot} 0 {8*slot+1n} {vdd}
-+ {10*slot} {vdd} {10*slot+1n} 0 {11*slot} 0 {11*slot+1n} {vdd})
-vdn dnx 0 pwl(0 0 {5*slot} 0 {5*slot+1n} {vdd} {6*slot} {vdd} {6*slot+1n} 0
-+ {8*slot} 0 {8*slot+1n} {vdd} {9*slot} {vdd} {9*slot+1n} 0
-+ {11*slot} 0 {11*slot+1n} {vdd} {12*slot} {vdd} {12*slot+1n} 0)
-vdnb dnbx 0 pwl(0 {vdd} {5*slot} {vdd} {5*slot+1n} 0 {6*slot} 0 {6*slot+1n} {vdd}
-+ {8*slot} {vdd} {8*slot+1n} 0 {9*slot} 0 {9*slot+1n} {vdd}
-+ {11*slot} {vdd} {11*slot+1n} 0 {12*slot} 0 {12*slot+1n} {vdd})
+* pump held, chopper parked
+vup upx 0 {up_on*vdd}
+vupb upbx 0 {(1-up_on)*vdd}
+vdn dnx 0 {down_on*vdd}
+vdnb dnbx 0 {(1-down_on)*vdd}
 vch chopx 0 {vdd}
 vchb chopbx 0 0
 rup upx up 50
@@ -37,7 +34,10 @@ rdnb dnbx dnb 50
 rch chopx chop 50
 rchb chopbx chopb 50
 
-xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank vctrlp vctrln vctrlp vctrln core
+* the core's own output current is read between its pins and the outputs
+xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank corep coren corep coren core
+vpinp corep vctrlp 0
+vpinn coren vctrln 0
 xlf vctrlp vctrln 0 lf
 
 * varactor pair on each side
@@ -47,57 +47,66 @@ xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * differential hold, common mode free
-vdiff vctrlp vctrln pwl(0 -0.4 {6*slot} -0.4 {6*slot+10n} 0 {9*slot} 0 {9*slot+10n} 0.4
-+ {12*slot} 0.4 {12*slot+10n} 0.3 {13*slot} 0.3 {13*slot+10n} -0.4 {14*slot} -0.4 {14*slot+10n} -0.3)
+vlevel vctrlp vctrln dc 0 ac 1
 
-* no operating point is solved, so the outputs start from their first level and every other
-* node from zero
-.ic v(vctrlp)={vtank-0.2} v(vctrln)={vtank+0.2} v(xlf.zp)={vtank-0.2} v(xlf.zn)={vtank+0.2}
-
-.save v(vctrlp) v(vctrln) v(tank) v(icp) i(vdiff)
+.nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(corep)={vtank} v(coren)={vtank}
+.nodeset v(xlf.zp)={vtank} v(xlf.zn)={vtank}
 
 .control
-tran 2n 45u uic
-if time[length(time)-1] < 45u - 1p
-  echo "error: transient stopped early"
+* idle, up held, down held, each at -0.4, 0 and +0.4 V
+dc vlevel -0.4 0.4 0.4
+alterparam up_on=1
+reset
+dc vlevel -0.4 0.4 0.4
+alterparam up_on=0
+alterparam down_on=1
+reset
+dc vlevel -0.4 0.4 0.4
+
+* output conductance at each end of the swing, small signal, because it lies below the
+* scatter of the operating points. Plots change with every analysis, so the results are
+* kept in variables.
+alterparam down_on=0
+reset
+alter vlevel dc=0.4
+ac lin 1 1 1
+let conductance = real(i(vpinp) - i(vpinn))
+set top_p = "$&conductance"
+alter vlevel dc=-0.4
+ac lin 1 1 1
+let conductance = real(i(vpinp) - i(vpinn))
+set top_n = "$&conductance"
+
+* a failed operating point ends a sweep early
+if length(dc1.v(vctrlp)) <> 3 or length(dc2.v(vctrlp)) <> 3 or length(dc3.v(vctrlp)) <> 3
+  echo "error: a sweep stopped early"
   quit 1
 end
+let icp = 1e-6*dc1.v(icp)[0]
+let idle = dc1.i(vpinp) - dc1.i(vpinn)
+let up = dc2.i(vpinp) - dc2.i(vpinn)
+let down = dc3.i(vpinp) - dc3.i(vpinn)
+let idle_cm = (dc1.v(vctrlp) + dc1.v(vctrln))/2 - dc1.v(tank)
+let up_cm = (dc2.v(vctrlp) + dc2.v(vctrln))/2 - dc2.v(tank)
+let down_cm = (dc3.v(vctrlp) + dc3.v(vctrln))/2 - dc3.v(tank)
 
-let cm = (v(vctrlp) + v(vctrln))/2 - v(tank)
-let current = i(vdiff)
-let icp = v(icp)[0]
-
-* slot averages over the last sixth of each slot
-let average = vector(15)
-let common = vector(15)
-let n = 0
-while n < 15
-  let stop = (n + 1)*3u
-  let start = stop - 0.5u
-  meas tran aslot avg current from=$&start to=$&stop
-  meas tran cslot avg cm from=$&start to=$&stop
-  let average[n] = aslot
-  let common[n] = cslot
-  let n = n + 1
-end
-
-* each level: idle, up, down
-foreach base 3 6 9
-  let icp_err_pct = 100*(2e6*(average[$base+1] - average[$base])/icp - 1)
+foreach point 0 1 2
+  let icp_err_pct = 100*((up[$point] - idle[$point])/icp - 1)
   print icp_err_pct
-  let icp_err_pct = 100*(2e6*(average[$base] - average[$base+2])/icp - 1)
+  let icp_err_pct = 100*((idle[$point] - down[$point])/icp - 1)
   print icp_err_pct
-  let cm_err_mv = 1000*common[$base]
+  let cm_err_mv = 1000*idle_cm[$point]
   print cm_err_mv
-  let cm_err_mv = 1000*common[$base+1]
+  let cm_err_mv = 1000*up_cm[$point]
   print cm_err_mv
-  let cm_err_mv = 1000*common[$base+2]
+  let cm_err_mv = 1000*down_cm[$point]
   print cm_err_mv
 end
 
-* per-side output resistance at the swing ends
-let rout_p_mohm = 1e-6*0.1/(2*abs(average[9] - average[12]))
-let rout_n_mohm = 1e-6*0.1/(2*abs(average[13] - average[14]))
+* vctrlp at the top of the swing for rout_p, vctrln for rout_n
+let rout_p_mohm = 1e-6/abs($top_p)
+let rout_n_mohm = 1e-6/abs($top_n)
 print rout_p_mohm rout_n_mohm
+quit 0
 .endc
 .end
