@@ -5,7 +5,8 @@ doocp static phase offset from net charge per cycle at zero phase error
 
 * reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
 * operating point, each later one with a ramp cycle, and every level then runs settle plus
-* measured cycles. Level 0 adds calibrated cycles with div 20 ps late.
+* measured cycles. Level 0 adds calibrated cycles with div 20 ps late. measure.spo counts the
+* same cycles, so a change here must be made there too.
 .param first=1
 .param zero_at={first+settle+measured}
 .param late_at={zero_at+1+settle+measured}
@@ -58,8 +59,8 @@ xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
-* differential level -0.4, 0 and +0.4 V, common mode free. Each 2 ns ramp lies between the
-* phase comparison and the chopper edge of the first settling cycle.
+* differential level -0.4, 0 and +0.4 V, common mode free. Each 2 ns ramp has a cycle of its
+* own and lies between the phase comparison and the chopper edge.
 vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3n} 0
 + {1n+high_at*period+1n} 0 {1n+high_at*period+3n} 0.4)
 

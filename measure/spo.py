@@ -9,6 +9,7 @@ LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
 CALIBRATION_LEVEL = "0"
 CALIBRATION_DELAY = 20e-12
 
+# the bench's settle, measured and calibrated parameters
 SETTLING_CYCLES = 10
 MEASURED_CYCLES = 4
 CALIBRATION_SETTLING_CYCLES = 2
