@@ -1,19 +1,34 @@
 doocp supply current at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
+.param period=10n settle=10 measured=20 stop=1.05u
+.csparam period={period}
+.csparam settle={settle}
+.csparam measured={measured}
+.csparam stop={stop}
 
 .include build/ctrl.spice
 .include cells/core.spice
 .include cells/doocp.spice
 
+* the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
+* gmin and source stepping are off because their iterates overflow the varactor's charge expression.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1
+
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
 ib 0 ibias 10u
-ven en 0 pwl(0 0 20n 0 20.1n {vdd})
 vsel0 sel0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
 vsel1 sel1 0 {(icp_ua>=350) ? vdd : 0}
-vref refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
-vdiv divsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)
+
+* en is high through the operating point, so the analog blocks start at their own DC
+* solution, and then low for 1 ns to reset ctrl. With en low at the operating point the
+* outputs started near vdd and were still there 1 us later.
+ven en 0 pwl(0 {vdd} 2n {vdd} 2.1n 0 3.1n 0 3.2n {vdd})
+
+* ref and div in phase
+vref refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
+vdiv divsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n {period})
 rref refsrc ref 50
 rdiv divsrc div 50
 
@@ -23,26 +38,62 @@ xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
-.options rshunt=1e12
-
-* the outputs start at the tank common mode and are pinned while the operating point is
-* solved, because a free output lets newton's first iterates overflow the varactor model
-.ic v(vctrlp)={vtank} v(vctrln)={vtank} v(xdut.xlf.zp)={vtank} v(xdut.xlf.zn)={vtank}
-.save v(xdut.hold) i(vdd) v(vctrlp) v(vctrln)
+.nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(xdut.xlf.zp)={vtank} v(xdut.xlf.zn)={vtank}
+.save v(xdut.hold) i(vdd) v(vdd) v(vctrlp) v(vctrln)
 
 .control
-tran 20p 1.3u 0 50p
-if time[length(time)-1] < 1.3u - 1p
+set wr_vecnames
+set wr_singlescale
+tran 20p $&stop 0 1n
+wrdata idd.dat i(vdd) v(vctrlp) v(vctrln) v(xdut.hold)
+if time[length(time)-1] < stop - 1p
   echo "error: transient stopped early"
   quit 1
 end
-meas tran release when v(xdut.hold)=0.9 fall=last
-if release > 1u
+
+let half = v(vdd)[0]/2
+
+* window of whole reference cycles, each from a quarter period ahead of its ref edge
+let release = -1
+meas tran release when v(xdut.hold)=$&half fall=last
+if release < 0
+  echo "error: the PFD is never released"
+  quit 1
+end
+let start = 1n + period*(ceil((release - 1n)/period) + settle) - period/4
+let finish = start + measured*period
+let middle = start + measured*period/2
+if finish > stop
   echo "error: the PFD is released too late for the averaging window"
   quit 1
 end
-meas tran isupply avg i(vdd) from=1.1u to=1.3u
+
+let cm = (v(vctrlp) + v(vctrln))/2
+let isupply = 1
+let ifirst = 1
+let isecond = 1
+let cm_start = -1
+let cm_finish = -1
+meas tran isupply avg i(vdd) from=$&start to=$&finish
+meas tran ifirst avg i(vdd) from=$&start to=$&middle
+meas tran isecond avg i(vdd) from=$&middle to=$&finish
+meas tran cm_start find cm at=$&start
+meas tran cm_finish find cm at=$&finish
+if isupply > 0 or ifirst > 0 or isecond > 0 or cm_start < 0 or cm_finish < 0
+  echo "error: a measure failed"
+  quit 1
+end
+
 let idd_ma = -1e3*isupply
+let idd_change_ma = 1e3*(ifirst - isecond)
+let cm_drift_mv = 1e3*(cm_finish - cm_start)
+let release_us = 1e6*release
+print release_us idd_change_ma cm_drift_mv
+if abs(cm_drift_mv) > 1
+  echo "error: the common mode moves more than 1 mV across the window"
+  quit 1
+end
 print idd_ma
+quit 0
 .endc
 .end
