@@ -53,6 +53,6 @@ if time[length(time)-1] < 1.2u - 1p
   echo "error: transient stopped early"
   quit 1
 end
-wrdata recover_step.dat v(vctrlp) v(vctrln) v(tank)
+wrdata selstep.dat v(vctrlp) v(vctrln) v(tank)
 .endc
 .end
