@@ -1,24 +1,28 @@
 .subckt regp vdd vss sense ref out vbrn
-Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ narrow input keeps the tail low, so the pair stays saturated near vdd
-Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the sensing input
+Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vgs leaves the pair saturated under the loads near vdd
+Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the sensing input
 Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the reference unit
-Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the other load
-Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for regulator gain
-Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for regulator gain
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long channel for regulator gain
-Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long channel for regulator gain
+Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide low-vt loads leave room above the inputs at 1.62 V
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter-scale output branch sets the loop crossover with the cascode gate
+Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain, wide enough that the output reaches 0.3 V at ss, -40 C
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends regp
 
 .subckt regn vdd vss sense ref out vbrp
-Xi1 out sense t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pmos input reads a node 0.25 V above vss
-Xi2 b ref t vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sensing input
 Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the regulator bias
-Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the other load
-Xlo out b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror of the reference side
+Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-vt input keeps the tail saturated at 1.62 V
+Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sensing input
+Xla a a vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide diodes sit low and leave room under the inputs at ff, 125 C
+Xlb b b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+Xma c a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter-scale output branch sets the loop crossover with the cascode gate
+Xmo out b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xmc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos output mirror lets the output reach 1.3 V
+Xmp out c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends regn
 
-.subckt out vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp
+.subckt stage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy oa ob ox oy gr
 
 * source a
 Xa da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319 $ 8 units of w=160 l=1: 100 uA each within 0.2 V of vdd, long for output resistance
@@ -33,24 +37,22 @@ Xbn fn pg2 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd
 Xbp fp pg1 db vdd sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=8 ad=19.57 as=19.57 pd=137.6 ps=137.6 $ same as the first chopper switch
 
 * pmos cascodes
-Xcp vctrlp gcp fp vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 ad=98.6 as=98.6 pd=684.9 ps=684.9 $ low vt puts the gate within the regulator's range at ss
-Xcn vctrln gcn fn vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=0.35 nf=16 ad=98.6 as=98.6 pd=684.9 ps=684.9 $ same as the p-side cascode
+Xcp vctrlp gcp fp vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119.6 pd=834.6 ps=834.6 $ standard vt keeps the gate 0.3 to 1.1 V, where an nmos switch passes it. vdsat 0.12 V at 800 uA, ss, 125 C
+Xcn vctrln gcn fn vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119.6 pd=834.6 ps=834.6 $ same as the p-side cascode
 
-* pmos regulators, each exchanged with its own source
-Xra vdd vss da vrefp oa vbrn regp $ regulator of its own source or sink
-Xrb vdd vss db vrefp ob vbrn regp $ regulator of its own source or sink
-Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+* pmos cascode gates, each taken from the regulator of the source on that side
+Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
+Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
+Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
+Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
 
 * nmos cascodes
-Xkp vctrlp gkp qp vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ low-vt nmos cascode, gate within the regulator range at ss
-Xkn vctrln gkn qn vss sky130_fd_pr__nfet_01v8_lvt w=160 l=0.5 nf=8 ad=26.1 as=26.1 pd=182.6 ps=182.6 $ low-vt nmos cascode, gate within the regulator range at ss
+Xkp vctrlp gkp qp vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=16 ad=49.3 as=49.3 pd=349.9 ps=349.9 $ standard vt keeps the gate near 1.1 V, where a pmos switch passes it
+Xkn vctrln gkn qn vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=16 ad=49.3 as=49.3 pd=349.9 ps=349.9 $ same as the p-side cascode
 
 * sink choppers
 Xxp qp pg2b dx vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=3.625 as=3.625 pd=26.45 ps=26.45 $ 30 mV at 800 uA
@@ -64,22 +66,19 @@ Xx dx vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 
 * sink y
 Xy dy vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9 $ same as sink x
 
-* nmos regulators, each exchanged with its own sink
-Xrx vdd vss dx vrefn ox vbrp regn $ regulator of its own source or sink
-Xry vdd vss dy vrefn oy vbrp regn $ regulator of its own source or sink
-Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
-Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small transmission gate, only gate charge flows
-Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small transmission gate, only gate charge flows
+* nmos cascode gates, each taken from the regulator of the sink on that side
+Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
+Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
+Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
+Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
+Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
+Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
+Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
+Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
 
 * dump replica
 Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=374.1 as=374.1 pd=2617 ps=2617 $ both sources' worth, more than both tails
-Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=0.35 nf=32 ad=191.4 as=191.4 pd=1330 ps=1330 $ carries 2 to 16 units
-Xrr vdd vss dump vrefp gr vbrn regp $ regulator of its own source or sink
+Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119.6 pd=834.6 ps=834.6 $ same as the fold-node cascodes
 
 * chopping phases
 Xn1a p1 chopb n1a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
@@ -112,4 +111,15 @@ Xd3n pg1b p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 Xd3p pg1b p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the sink chopper gates
 Xd4n pg2b p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the sink chopper gates
 Xd4p pg2b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the sink chopper gates
+.ends stage
+
+.subckt out vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp
+Xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy oa ob ox oy gr stage
+
+* regulators, each exchanged with its own source or sink
+Xra vdd vss da vrefp oa vbrn regp
+Xrb vdd vss db vrefp ob vbrn regp
+Xrx vdd vss dx vrefn ox vbrp regn
+Xry vdd vss dy vrefn oy vbrp regn
+Xrr vdd vss dump vrefp gr vbrn regp
 .ends out

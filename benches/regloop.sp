@@ -1,0 +1,189 @@
+doocp loop gain of the five regulating amplifiers of the output stage
+
+.param vdd=1.8 vtank=0.9 icp_ua=700
+.param level=0 phase=1
+
+* The loops are broken between each regulator and its hand-over switches, which lie inside
+* the output stage, so the bench wires the blocks of the core itself and needs their
+* schematic netlists. The wiring follows the core and out cells.
+
+* the kit varactor can fail the operating point, and 1 Tohm from every node to ground cures it.
+* gmin and source stepping are off because their iterates overflow the varactor's charge.
+.options rshunt=1e12 gminsteps=0 srcsteps=0
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+vtank vtank 0 {vtank}
+ven en 0 {vdd}
+ib 0 ibias 10u
+vs0 s0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
+vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
+
+* pump idle, chopper parked in one phase
+vup upx 0 0
+vupb upbx 0 {vdd}
+vdn dnx 0 0
+vdnb dnbx 0 {vdd}
+vchop chopx 0 {phase==1 ? vdd : 0}
+vchopb chopbx 0 {phase==1 ? 0 : vdd}
+rup upx up 50
+rupb upbx upb 50
+rdn dnx dn 50
+rdnb dnbx dnb 50
+rchop chopx chop 50
+rchopb chopbx chopb 50
+
+* core blocks
+xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
+xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
+xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy sa sb sx sy sr stage
+xcmfb vdd vss en vctrlp vctrln vtank icm vsink cmfb
+cwfp fp vss 40f
+cwfn fn vss 40f
+cwdump dump vss 40f
+cwsink vsink vss 50f
+cwbias vbn vss 50f
+
+* regulators, each output reaching its switches through a break
+xra vdd vss da vrefp ra ibias regp
+xrb vdd vss db vrefp rb ibias regp
+xrx vdd vss dx vrefn rx vbrp regn
+xry vdd vss dy vrefn ry vbrp regn
+xrr vdd vss dump vrefp rr ibias regp
+vba sa ra 0 ac 0
+vbb sb rb 0 ac 0
+vbx sx rx 0 ac 0
+vby sy ry 0 ac 0
+vbr sr rr 0 ac 0
+iba 0 sa 0 ac 0
+ibb 0 sb 0 ac 0
+ibx 0 sx 0 ac 0
+iby 0 sy 0 ac 0
+ibr 0 sr 0 ac 0
+
+* loads
+xlf vctrlp vctrln vss lf
+xvarp1 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
+xvarp2 vtank vctrlp vss sky130_fd_pr__cap_var_lvt w=10 l=1
+xvarn1 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
+xvarn2 vtank vctrln vss sky130_fd_pr__cap_var_lvt w=10 l=1
+cwp vctrlp vss 100f
+cwn vctrln vss 100f
+
+* differential level held, common mode free
+vlevel vctrlp vctrln {level}
+
+.nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2}
+
+.control
+set num_threads=1
+
+* worst margin of each kind, kept in a plot of its own
+setplot new
+set results = $curplot
+let pm_p_deg = 1000
+let pm_n_deg = 1000
+let pm_dump_deg = 1000
+let crossover_p_mhz = 0
+let crossover_n_mhz = 0
+let crossover_dump_mhz = 0
+
+foreach chopping 1 2
+  alterparam phase=$chopping
+  reset
+  op
+  let cm_mv = 1000*((v(vctrlp) + v(vctrln))/2 - v(vtank))
+  if abs(cm_mv) > 25
+    echo "error: output common mode $&cm_mv mV from vtank in phase $chopping"
+    quit 1
+  end
+  set operating = $curplot
+
+  * loops a and b regulate the sources, x and y the sinks, r the dump node
+  let count = 0
+  foreach loop a b x y r
+    * Each loop is solved twice, with the series source and then with the current source,
+    * which gives its return ratio whatever the impedances on either side of the break.
+    alter @vb{$loop}[acmag] = 1
+    ac dec 40 10k 10g
+    set first = $curplot
+    alter @vb{$loop}[acmag] = 0
+    alter @ib{$loop}[acmag] = 1
+    ac dec 40 10k 10g
+    set second = $curplot
+    alter @ib{$loop}[acmag] = 0
+
+    * regulator side a, switch side b, current from a to b
+    let va1 = {$first}.v(r{$loop})
+    let vb1 = {$first}.v(s{$loop})
+    let i1 = -{$first}.i(vb{$loop})
+    let vb2 = v(s{$loop})
+    let i2 = -i(vb{$loop})
+    let total = -i2/vb2
+    let drive = -i1 - total*va1
+    let load = i1/vb1
+    let gain = drive/(total - drive + load)
+    let mag = db(gain)
+    let phase_deg = 180/pi*cph(gain)
+
+    if mag[0] < 0
+      echo "error: loop $loop gain below 0 dB at 10 kHz in phase $chopping"
+      quit 1
+    end
+    let fc = -1
+    let phase_fc = 1000
+    meas ac fc when mag=0 fall=1
+    if fc <= 0
+      echo "error: loop $loop gain never crosses 0 dB in phase $chopping"
+      quit 1
+    end
+    meas ac phase_fc find phase_deg at=fc
+    if phase_fc > 999
+      echo "error: loop $loop has no phase at its crossover in phase $chopping"
+      quit 1
+    end
+    let pm = 180 + phase_fc
+    let dc_db = mag[0]
+    let kind = floor(({$operating}.count + 0.5)/2)
+    echo "loop $loop, phase $chopping: gain $&dc_db dB, crossover $&fc Hz, margin $&pm deg"
+
+    setplot $results
+    let pm = {$second}.pm
+    let fc_mhz = {$second}.fc/1e6
+    let kind = {$second}.kind
+    if kind = 0
+      if pm < pm_p_deg
+        let pm_p_deg = pm
+        let crossover_p_mhz = fc_mhz
+      end
+    end
+    if kind = 1
+      if pm < pm_n_deg
+        let pm_n_deg = pm
+        let crossover_n_mhz = fc_mhz
+      end
+    end
+    if kind = 2
+      if pm < pm_dump_deg
+        let pm_dump_deg = pm
+        let crossover_dump_mhz = fc_mhz
+      end
+    end
+    destroy $first $second
+    setplot $operating
+    let count = count + 1
+  end
+  destroy $operating
+end
+
+setplot $results
+echo "pm_p_deg = $&pm_p_deg"
+echo "pm_n_deg = $&pm_n_deg"
+echo "pm_dump_deg = $&pm_dump_deg"
+echo "crossover_p_mhz = $&crossover_p_mhz"
+echo "crossover_n_mhz = $&crossover_n_mhz"
+echo "crossover_dump_mhz = $&crossover_dump_mhz"
+quit 0
+.endc
+.end
