@@ -74,7 +74,11 @@ cwn vctrln vss 100f
 * differential level held, common mode free
 vlevel vctrlp vctrln {level}
 
-.nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2}
+* Newton does not converge from zero here, and the pseudo-transient that ngspice falls back to
+* overflows the varactor at ff, -40 C unless the fold, drain and sink nodes start near their levels
+.nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
+.nodeset v(fp)={vdd-0.22} v(fn)={vdd-0.22} v(dump)={vdd-0.22} v(da)={vdd-0.2} v(db)={vdd-0.2}
+.nodeset v(dx)=0.26 v(dy)=0.26 v(vsink)=0.75
 
 .control
 set num_threads=1
