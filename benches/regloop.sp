@@ -74,11 +74,14 @@ cwn vctrln vss 100f
 * differential level held, common mode free
 vlevel vctrlp vctrln {level}
 
-* Newton does not converge from zero here, and the pseudo-transient that ngspice falls back to
-* overflows the varactor at ff, -40 C unless the fold, drain and sink nodes start near their levels
+* Newton converges from the operating levels of the regulator outputs and drains. Without them
+* ngspice falls back to a pseudo-transient, which overflows the kit varactor's charge expression.
+* The pmos cascode gates sit near 0.3 V at ss, 1.62 V and 700 uA, and near 0.6 V or above elsewhere.
 .nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
-.nodeset v(fp)={vdd-0.22} v(fn)={vdd-0.22} v(dump)={vdd-0.22} v(da)={vdd-0.2} v(db)={vdd-0.2}
-.nodeset v(dx)=0.26 v(dy)=0.26 v(vsink)=0.75
+.nodeset v(fp)={vdd-0.22} v(fn)={vdd-0.22} v(dump)={vdd-0.22} v(da)={vdd-0.2} v(db)={vdd-0.2} v(dx)=0.26 v(dy)=0.26
+.nodeset v(ra)={vdd < 1.7 ? 0.3 : 0.6} v(sa)={vdd < 1.7 ? 0.3 : 0.6} v(rb)={vdd < 1.7 ? 0.3 : 0.6} v(sb)={vdd < 1.7 ? 0.3 : 0.6} v(rr)={vdd < 1.7 ? 0.3 : 0.6} v(sr)={vdd < 1.7 ? 0.3 : 0.6}
+.nodeset v(rx)=1.1 v(sx)=1.1 v(ry)=1.1 v(sy)=1.1
+.nodeset v(vsink)=0.75
 
 .control
 set num_threads=1

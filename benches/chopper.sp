@@ -1,0 +1,67 @@
+doocp chopper cancellation of source and sink mismatch with the tails idle
+
+.param vdd=1.8 vtank=0.9 icp_ua=700
+.param level=0
+
+.include cells/core.spice
+
+vdd vdd 0 {vdd}
+vtank tank 0 {vtank}
+ib 0 ibias 10u
+ven en 0 {vdd}
+vs0 s0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
+vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
+
+* tails idle
+vup upx 0 0
+vupb upbx 0 {vdd}
+vdn dnx 0 0
+vdnb dnbx 0 {vdd}
+rup upx up 50
+rupb upbx upb 50
+rdn dnx dn 50
+rdnb dnbx dnb 50
+
+* chopping phases as the pfd makes them, toggled at every falling edge of a 100 MHz ref
+* that rises at 1 ns
+vchop chopx 0 pulse(0 {vdd} 6n 100p 100p 9.9n 20n)
+vchopb chopbx 0 pulse({vdd} 0 6n 100p 100p 9.9n 20n)
+rchop chopx chop 50
+rchopb chopbx chopb 50
+
+xcore vdd 0 ibias en s0 s1 bgood up upb dn dnb chop chopb tank vctrlp vctrln vctrlp vctrln core
+xlf vctrlp vctrln 0 lf
+
+* varactor pair on each side
+xvp1 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
+
+* differential level held, common mode free
+vlevel vctrlp vctrln {level}
+
+* Newton converges from the operating levels of the regulator outputs and drains. Without them
+* ngspice falls back to a pseudo-transient, which overflows the kit varactor's charge expression.
+* The pmos cascode gates sit near 0.3 V at ss, 1.62 V and 700 uA, and near 0.6 V or above elsewhere.
+.options rshunt=1e12 gminsteps=0 srcsteps=0
+.nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
+.nodeset v(xcore.fp)={vdd-0.22} v(xcore.fn)={vdd-0.22} v(xcore.dump)={vdd-0.22}
+.nodeset v(xcore.xout.da)={vdd-0.2} v(xcore.xout.db)={vdd-0.2} v(xcore.xout.dx)=0.26 v(xcore.xout.dy)=0.26
+.nodeset v(xcore.xout.oa)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.ob)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.gr)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.ox)=1.1 v(xcore.xout.oy)=1.1
+.nodeset v(xcore.vsink)=0.75
+
+.save i(vlevel) v(chop)
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10p 135n 0 20p
+if time[length(time)-1] < 135n - 1p
+  echo "error: transient stopped early"
+  quit 1
+end
+wrdata chopper.dat i(vlevel) v(chop)
+quit 0
+.endc
+.end
