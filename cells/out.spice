@@ -41,14 +41,14 @@ Xcp vctrlp gcp fp vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119
 Xcn vctrln gcn fn vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119.6 pd=834.6 ps=834.6 $ same as the p-side cascode
 
 * pmos cascode gates, each taken from the regulator of the source on that side
-Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
-Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
-Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
-Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
-Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
-Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
-Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
-Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the nmos switch at ff, 125 C and balances its charge
+Xta1n oa p1d gcp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xta1p oa p1bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes over with the gate near 1.3 V at ff, 125 C and balances the nmos charge
+Xta2n oa p2d gcn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xta2p oa p2bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes over with the gate near 1.3 V at ff, 125 C and balances the nmos charge
+Xtb1n ob p1d gcn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xtb1p ob p1bd gcn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes over with the gate near 1.3 V at ff, 125 C and balances the nmos charge
+Xtb2n ob p2d gcp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ carries the hand-over, 0.5 V of overdrive or more at every corner
+Xtb2p ob p2bd gcp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ takes over with the gate near 1.3 V at ff, 125 C and balances the nmos charge
 
 * nmos cascodes
 Xkp vctrlp gkp qp vss sky130_fd_pr__nfet_01v8 w=320 l=0.5 nf=16 ad=49.3 as=49.3 pd=349.9 ps=349.9 $ standard vt keeps the gate near 1.1 V, where a pmos switch passes it
@@ -67,14 +67,14 @@ Xx dx vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 
 Xy dy vsink vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.5 nf=16 ad=24.65 as=24.65 pd=174.9 ps=174.9 $ same as sink x
 
 * nmos cascode gates, each taken from the regulator of the sink on that side
-Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
-Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
-Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
-Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
-Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
-Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
-Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ helps the pmos switch at ff, 125 C
-Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ carries the hand-over with the gate near 1.1 V
+Xtx1n ox p1d gkp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ helps the pmos switch at ff, 125 C
+Xtx1p ox p1bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries the hand-over with the gate near 1.1 V
+Xtx2n ox p2d gkn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ helps the pmos switch at ff, 125 C
+Xtx2p ox p2bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries the hand-over with the gate near 1.1 V
+Xty1n oy p1d gkn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ helps the pmos switch at ff, 125 C
+Xty1p oy p1bd gkn vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries the hand-over with the gate near 1.1 V
+Xty2n oy p2d gkp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ helps the pmos switch at ff, 125 C
+Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ carries the hand-over with the gate near 1.1 V
 
 * dump replica
 Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=374.1 as=374.1 pd=2617 ps=2617 $ both sources' worth, more than both tails
@@ -89,18 +89,18 @@ Xn2a p2 chop n2a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 Xn2b n2a p1d vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
 Xn2c p2 chop vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
 Xn2d p2 p1d vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum nor gate of the non-overlap generator
-Xi1n p1x p1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay and drive of the chopping phases
-Xi1p p1x p1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
-Xi2n p1d p1x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
-Xi2p p1d p1x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ delay and drive of the chopping phases
-Xi3n p1bd p1d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
-Xi3p p1bd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
-Xi4n p2x p2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay and drive of the chopping phases
-Xi4p p2x p2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
-Xi5n p2d p2x vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
-Xi5p p2d p2x vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ delay and drive of the chopping phases
-Xi6n p2bd p2d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ delay and drive of the chopping phases
-Xi6p p2bd p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ delay and drive of the chopping phases
+Xi1n p1x p1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the phase buffer and the source switch driver
+Xi1p p1x p1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the phase buffer and the source switch driver
+Xi2n p1d p1x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the nmos hand-over gates
+Xi2p p1d p1x vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the nmos hand-over gates
+Xi3n p1bd p1d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.35 pF of pmos hand-over gate
+Xi3p p1bd p1d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives 0.35 pF of pmos hand-over gate
+Xi4n p2x p2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the phase buffer and the source switch driver
+Xi4p p2x p2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the phase buffer and the source switch driver
+Xi5n p2d p2x vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives the nmos hand-over gates
+Xi5p p2d p2x vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ drives the nmos hand-over gates
+Xi6n p2bd p2d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.35 pF of pmos hand-over gate
+Xi6p p2bd p2d vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ drives 0.35 pF of pmos hand-over gate
 
 * switch drivers
 Xd1n pg1 p1x vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives 0.5 pF of chopper gate
