@@ -51,7 +51,7 @@ xvn2 tank loadn 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 .options rshunt=1e12
 .save v(icp) v(vdd) v(tank) v(ref) v(div) v(vctrlp) v(vctrln) v(hold) i(vmp) i(vmn) i(vtankpin)
-+ v(xcore.xout.gcp) v(xcore.xout.gcn) v(xcore.xout.gkp) v(xcore.xout.gkn)
++ v(xcore.xout.oa) v(xcore.xout.ob) v(xcore.xout.ox) v(xcore.xout.oy)
 + v(xcore.xout.gr)
 
 .control
@@ -71,7 +71,7 @@ let vtank_peak_na = 1e9*max(abs(itankmax), abs(itankmin))
 print vtank_peak_na
 
 wrdata startup.dat v(icp) v(vdd) v(tank) v(ref) v(div) v(vctrlp) v(vctrln) v(hold) i(vmp) i(vmn)
-+ v(xcore.xout.gcp) v(xcore.xout.gcn) v(xcore.xout.gkp) v(xcore.xout.gkn)
++ v(xcore.xout.oa) v(xcore.xout.ob) v(xcore.xout.ox) v(xcore.xout.oy)
 + v(xcore.xout.gr)
 .endc
 .end

@@ -3,8 +3,8 @@ import numpy as np
 from measure import edges, wrdata
 from measure.wrdata import MeasureError
 
-GATES = ["v(xcore.xout.gcp)", "v(xcore.xout.gcn)", "v(xcore.xout.gkp)",
-         "v(xcore.xout.gkn)", "v(xcore.xout.gr)"]
+GATES = ["v(xcore.xout.oa)", "v(xcore.xout.ob)", "v(xcore.xout.ox)",
+         "v(xcore.xout.oy)", "v(xcore.xout.gr)"]
 COLUMNS = ["v(icp)", "v(vdd)", "v(tank)", "v(ref)", "v(div)", "v(vctrlp)", "v(vctrln)",
            "v(hold)", "i(vmp)", "i(vmn)"] + GATES
 ICP_TOLERANCE = 0.10
