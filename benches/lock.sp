@@ -55,15 +55,15 @@ Rdiv divsrc div 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 4.5u 0 50p
-if time[length(time)-1] < 4.5u - 1p
+tran 10p 4.6u 0 1n
+if time[length(time)-1] < 4.6u - 1p
   echo "error: transient stopped early"
   quit 1
 end
 
 let vd = v(vctrlp) - v(vctrln)
 let vd_final_v = 1e99
-meas tran vd_final_v avg vd from=4.4u to=4.5u
+meas tran vd_final_v avg vd from=4.5u to=4.6u
 if vd_final_v >= 1e99
   echo "error: final control measure failed"
   quit 1
