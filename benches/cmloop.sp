@@ -39,7 +39,11 @@ Xcore vdd vss ibias en s0 s1 bgood up upb dn dnb chop chopb vtank vctrlp vctrln 
 Vinjp sensep vctrlp 0 ac 1
 Vinjn sensen vctrln 0 ac 1
 
+* the bias diodes, the integrator and the sink gate start near their usual levels. From
+* zero the transient fallback of the operating point failed at ff, -40 C.
 .nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(sensep)={vtank} v(sensen)={vtank}
++ v(ibias)=0.75 v(xcore.icm)=0.75 v(xcore.xcmfb.integ)=0.7 v(xcore.xcmfb.integcap)=0.7
++ v(xcore.vsink)=0.7
 
 * the outputs are pinned for a first operating point and released before the ac run,
 * because a free output lets the first iterates overflow the varactor's charge expression
@@ -50,6 +54,11 @@ vpinn pinn 0 {vtank}
 
 .control
 set num_threads=1
+
+* The operating point goes straight to a 10 us pseudo-transient in 10 ns steps. Newton
+* from the starting values failed at some corners and the default 100 ns fallback then
+* stepped the varactor's inner node out of range.
+optran 0 0 0 10n 10u 0
 op
 alter rpinp resistance=1e15
 alter rpinn resistance=1e15
@@ -80,6 +89,16 @@ let pm_deg = 180 + phase_fc
 let crossover_mhz = fc/1e6
 echo "pm_deg = $&pm_deg"
 echo "crossover_mhz = $&crossover_mhz"
+
+* crossover band of the common-mode loop
+if crossover_mhz < 0.3
+  echo "error: crossover below 0.3 MHz"
+  quit 1
+end
+if crossover_mhz > 8
+  echo "error: crossover above 8 MHz"
+  quit 1
+end
 quit 0
 .endc
 .end

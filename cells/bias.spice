@@ -55,20 +55,8 @@ Xr7 vrefn vss vss sky130_fd_pr__res_high_po w=0.35 l=24 $ 25 kohm, 0.25 V
 Xc6 vrefp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass against supply and substrate noise
 Xc7 vrefn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ bypass against supply and substrate noise
 
-* common-mode amplifier bias, inverse to the setting
-X8a m8a ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 2.5 uA
-X8b m8b ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter unit, 2.5 uA, switched by sel0
-X8as p8 vdd m8a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough for a few mV at the branch current
-X8bs p8 s0b m8b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough for a few mV at the branch current
-X8d p8 p8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ diode of the inverse-scaled branch
-X8off p8 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror gate while disabled
-X9a m9a p8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one pmos unit pair, the always-on share
-X9b m9b p8 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the always-on branch
-X9as n9 vss m9a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
-X9bs n9 s1 m9b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
-X9d n9 n9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the inverse-scaled branch
-X9off n9 enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror gate while disabled
-X9o icm n9 vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pulls the common-mode amplifier bias out of icm
+* common-mode amplifier bias, fixed
+Xcm icm vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA into the amplifier's own diode, at every setting
 
 * bias good
 X10 bgn ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA against about 1 uA of pull-up
