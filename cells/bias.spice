@@ -8,27 +8,36 @@ Xs0p s0b s0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 Xs1n s1b s1 vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88 $ minimum inverter for a static select
 Xs1p s1b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter for a static select
 
-* 10 uA input
-Xin ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference unit, long for mirror accuracy
+* 10 uA input, cascoded so that its drain sits where the stage-one copies sit
+Xinc ibias vcas m0 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode, wide so that its own drop is small
+Xin m0 ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference unit, long for mirror accuracy
 Xinoff ibias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the input current while disabled
 
-* stage of 1 or 2 (sel0)
+* cascode gate, one overdrive above the reference unit
+Xcasp vcas vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA from the fixed regulator bias
+Xcasd vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter aspect puts vcas one overdrive above a unit's gate
+Xcasoff vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* stage of 1 or 2 (sel0). The switched copy is turned off at its gate, because a series
+* switch leaked into p1 at 125 C.
+Xg1n g1b s0 ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg1p g1b s0b ibias vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg1off g1b s0b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 X1a m1a ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference unit, 10 uA
-X1b m1b ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference unit, 10 uA
-X1as p1 vdd m1a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ dummy switch matches the drop of the selected one
-X1bs p1 s0 m1b vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide enough for a few mV at the branch current
+X1b m1b g1b vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of the reference unit, 10 uA
+X1ac p1 vcas m1a vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the input cascode
+X1bc p1 vcas m1b vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as the input cascode
 X1d p1 p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ low-vt pmos keeps the stage-one drains out of triode at ss, -40 C
 X1off p1 en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parks the mirror gate while disabled
 
-* stage of 1 or 5 (sel1), two copies of the unit current
-X2a m2a p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ one pmos unit pair, the always-on share
-X2b m2b p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ four times the always-on branch
-X2as vbn vss m2a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
-X2bs vbn s1b m2b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
-X3a m3a p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ one pmos unit pair, the always-on share
-X3b m3b p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ four times the always-on branch
-X3as vbnc vss m3a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
-X3bs vbnc s1b m3b vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide enough for a few mV at the branch current
+* stage of 1 or 5 (sel1), two copies of the unit current, the switched part off at its gate
+Xg2p g2b s1b p1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg2n g2b s1 p1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xg2off g2b s1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+X2a vbn p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ one pmos unit pair, the always-on share
+X2b vbn g2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ four times the always-on branch
+X3a vbnc p1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.74 as=1.74 pd=12.87 ps=12.87 $ one pmos unit pair, the always-on share
+X3b vbnc g2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=8 ad=5.22 as=5.22 pd=38.61 ps=38.61 $ four times the always-on branch
 
 * tail unit and cascode gate
 Xbn tref vbn vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=1.45 as=1.45 pd=12.58 ps=12.58 $ one tail unit at the unit current

@@ -1,61 +1,63 @@
 .subckt cmfb vdd vss en vctrlp vctrln vtank icm vbp vbrp vsink
 
 * enable
-Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-Xoffi integ enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xoffs vsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter for the static enable
+Xenn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter for the static enable
+Xoffi integ enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so its leakage at 125 C stays far below the amplifier current
+Xoffs vsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sinks off while en is low
 
-* fixed bias, 10 uA from the bias block
-Xbn icm icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xcs vcp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcq vcn vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed bias, 10 uA from the bias block at every setting
+Xbn icm icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the tails and follower sinks
+Xcs vcp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the pmos cascode diode
+Xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low aspect leaves the fold sources 0.2 V or more
+Xcq vcn vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the nmos cascode diode
+Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter aspect keeps the mirror under the cascode saturated
 
 * followers
-XfP vdd vctrlp followp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XfN vdd vctrln follown vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XfT vdd vtank tankref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XsP followp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XsN follown icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XsT tankref icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XfP vdd vctrlp followp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, so it still follows with its gate at 0.6 V and a 1.62 V supply
+XfN vdd vctrln follown vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XfP
+XfT vdd vtank tankref vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XfP and XfN
+XsP followp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA, fixed
+XsN follown icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XsP
+XsT tankref icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as XsP
 
 * common-mode sense
-XrP followp sense vss sky130_fd_pr__res_high_po w=0.35 l=330
-XrN follown sense vss sky130_fd_pr__res_high_po w=0.35 l=330
-XcP followp sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XcN follown sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XrP followp sense vss sky130_fd_pr__res_high_po w=0.35 l=330 $ 300 kohm, 0.7 uA at 0.4 V differential against 5 uA of follower bias
+XrN follown sense vss sky130_fd_pr__res_high_po w=0.35 l=330 $ same as XrP
+XcP followp sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ cancels the pole of the resistors with the pair gate
+XcN follown sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ same as XcP
 
-* input pair
-Xa1 f1 tankref sa vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xa2 f2 sense sb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xt1 sa icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xt2 sb icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xr1 sa sb vss sky130_fd_pr__res_high_po w=0.35 l=130
-Xca sa sa sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcb sb sb sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* input pair, degenerated between two tails
+Xa1 f1 tankref sa vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ native, so its sources stay above the tails at ss, -40 C and vtank 0.8 V
+Xa2 f2 sense sb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xa1
+Xt1 sa icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, long for a small tail mismatch
+Xt2 sb icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xt1
+Xr1 sa sb vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 120 kohm sets 15 uS, which with the zero resistor sets the crossover
+* The clamps let the pair steer its whole tail once the error passes about 0.4 V, so the
+* integrator slews at the tail current however strong the degeneration is.
+Xca sa sa sb vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, only carries current during a large error
+Xcb sb sb sa vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as Xca
 
 * folded cascode
-Xf1 f1 vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xf2 f2 vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xc1 m1 vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xc2 integ vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xm1c m1 vcn mc1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xm2c integ vcn mc2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xm1 mc1 m1 rm1 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xm2 mc2 m1 rm2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xrm1 rm1 vss vss sky130_fd_pr__res_high_po w=0.35 l=11
-Xrm2 rm2 vss vss sky130_fd_pr__res_high_po w=0.35 l=11
+Xf1 f1 vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA, twice the tail half, long for matching
+Xf2 f2 vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xf1
+Xc1 m1 vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ wide, so the fold nodes stay near vdd
+Xc2 integ vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xc1
+Xm1c m1 vcn mc1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode for the dc gain that a held pump needs
+Xm2c integ vcn mc2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xm1c
+Xm1 mc1 m1 rm1 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the current density of Xsk at rest, so integ rests where Xsk takes 10 uA
+Xm2 mc2 m1 rm2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xm1
+Xrm1 rm1 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kohm, the same drop as Xrsk
+Xrm2 rm2 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ same as Xrm1
 
-* integrator
-XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=172
-XcZ integcap vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+* integrator, zero near 0.25 MHz
+XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=172 $ 159 kohm
+XcZ integcap vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, slews at 2.5 V/us on the 10 uA tail
 
-* sink gate
-Xff vsink vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=11.6 pd=82.9 ps=82.9
-Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5
-Xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* sink gate: the bias feeds the diode forward, the amplifier trims it with a fixed steal
+Xff vsink vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ half a source unit, the nominal diode current at every setting
+Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA that Xsk takes back at rest
+Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at rest and up to 40 uA, short gate for a fast integ node
+Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain near 1.7 mS at every setting
+Xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a sink unit (1:16 per side). Its pole with the 1.3 pF of sink gates tracks the setting
 .ends cmfb
