@@ -8,10 +8,10 @@ Xoffs vsink enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * fixed bias, 10 uA from the bias block at every setting
 Xbn icm icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode of the tails and follower sinks
-Xcs vcp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the pmos cascode diode
-Xcp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low aspect leaves the fold sources 0.2 V or more
-Xcq vcn vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the nmos cascode diode
-Xcn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter aspect keeps the mirror under the cascode saturated
+Xvs vcp icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the pmos cascode diode
+Xvp vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low aspect leaves the fold sources 0.2 V or more
+Xvq vcn vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA into the nmos cascode diode
+Xvn vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter aspect keeps the mirror under the cascode saturated
 
 * followers
 XfP vdd vctrlp followp vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, so it still follows with its gate at 0.6 V and a 1.62 V supply
@@ -30,8 +30,8 @@ XcN follown sense sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ same as XcP
 * input pair, degenerated between two tails
 Xa1 f1 tankref sa vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ native, so its sources stay above the tails at ss, -40 C and vtank 0.8 V
 Xa2 f2 sense sb vss sky130_fd_pr__nfet_03v3_nvt w=8 l=0.9 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xa1
-Xt1 sa icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, long for a small tail mismatch
-Xt2 sb icm vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xt1
+Xt1 sa icm ts vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 5 uA, long for a small tail mismatch
+Xt2 sb icm ts vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as Xt1
 Xr1 sa sb vss sky130_fd_pr__res_high_po w=0.35 l=130 $ 120 kohm sets 15 uS, which with the zero resistor sets the crossover
 * The clamps let the pair steer its whole tail once the error passes about 0.4 V, so the
 * integrator slews at the tail current however strong the degeneration is.
@@ -60,4 +60,54 @@ Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.
 Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at rest and up to 40 uA, short gate for a fast integ node
 Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain near 1.7 mS at every setting
 Xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a sink unit (1:16 per side). Its pole with the 1.3 pF of sink gates tracks the setting
+* start-up assist. Two comparators watch the sensed common mode against thresholds about
+* 150 mV either side of the tank. While it is low, the source gate is pulled down and the
+* sinks are held off; while it is high, current is pushed into the sink diode. Either way
+* the tails are switched off and the integrator is held at its resting level, so the loop
+* takes over without a wound-up integrator. Nothing is added on the outputs.
+XfR vdd vtank tankrep vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own follower, so the threshold currents leave tankref alone
+XsR tankrep icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA like the other followers
+XhiI thi vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.5 uA through the upper threshold resistor
+XrHi thi tankrep vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 85 kohm, 128 mV at the follower, 150 mV at the outputs
+XrLo tankrep tlo vss sky130_fd_pr__res_high_po w=0.35 l=92 $ same as XrHi
+XloI tlo icm vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.5 uA through the lower threshold resistor
+
+XlA lod sense lt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, same input range as the main pair
+XlB lout tlo lt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XlA
+XlT lt icm vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ 2 uA, decides within about 20 ns
+XlL lod lod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small mirror load, only speed matters
+XlM lout lod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XlL
+XhA hout sense ht vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XlA
+XhB hod thi ht vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same as XlA
+XhT ht icm vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ same as XlT
+XhL hod hod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XlL
+XhM hout hod vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as XlL
+
+Xlo lout en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeps the assist off while en is low
+Xho hout en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ same as Xlo
+Xi1p low lout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xi1n low lout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+Xi2p high hout vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xi2n high hout vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+Xi3p highb high vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xi3n highb high vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+Xo1p norx low vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate
+Xo2p idle high norx vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate
+Xo1n idle low vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum nor gate
+Xo2n idle high vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum nor gate
+Xi4p busy idle vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+Xi4n busy idle vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+
+Xpu vbp low pu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch of the source boost
+Xrpu pu vss vss sky130_fd_pr__res_high_po w=0.35 l=17 $ 16 kohm, about 40 uA more through the source diode. A resistor, so no bias gate is kicked
+Xso vsink low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks off while low
+Xpd pdn highb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch of the sink boost
+Xrpd pdn vsink vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 33 kohm, about 30 uA more into the sink diode
+
+Xts ts idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tails during the assist, a few mV at 10 uA. In the source, so icm is not kicked
+Xrs rest vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA, twice the resting current of Xsk, charges the 4 pF at 5 V/us
+Xrd rest rest rrd vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice Xsk, its gate is the resting integrator level
+Xrrd rrd vss vss sky130_fd_pr__res_high_po w=0.7 l=5.5 $ half of Xrsk
+Xhn integcap busy rest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the integrator during the assist
+Xhp integcap idle rest vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as Xhn
 .ends cmfb
