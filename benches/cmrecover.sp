@@ -59,16 +59,16 @@ while start < 4
   alterparam high_outputs = $&outputs_high
   alterparam high_integrator = $&integrator_high
   if start = 0
-    set file = recover_low_low.dat
+    set file = recover_zero_low.dat
   end
   if start = 1
-    set file = recover_low_high.dat
+    set file = recover_zero_high.dat
   end
   if start = 2
-    set file = recover_high_low.dat
+    set file = recover_vdd_low.dat
   end
   if start = 3
-    set file = recover_high_high.dat
+    set file = recover_vdd_high.dat
   end
   reset
   tran 1n 1.5u
