@@ -54,6 +54,9 @@ vlevel vctrlp vctrln {level}
 .save i(vlevel) v(chop)
 
 .control
+* the operating point goes straight to a pseudo-transient in 10 ns steps when Newton fails,
+* because the default fallback steps the varactor's inner node out of range
+optran 0 0 0 10n 10u 0
 set wr_vecnames
 set wr_singlescale
 tran 10p 135n 0 20p

@@ -7,8 +7,9 @@ doocp pump current, common mode and output resistance over the swing
 
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge expression.
-* With the default reltol the pin currents scattered by 5 uA from one level to the next.
-.options rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-6 vntol=1e-9 abstol=1e-15
+* With the default reltol the pin currents scattered by 5 uA from one level to the next. A
+* reltol of 1e-6 made the pseudo-transient operating point fail with the new common-mode loop.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-4
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -53,55 +54,182 @@ vlevel vctrlp vctrln dc 0 ac 1
 .nodeset v(xlf.zp)={vtank} v(xlf.zn)={vtank}
 
 .control
-* idle, up held, down held, each at -0.4, 0 and +0.4 V
-dc vlevel -0.4 0.4 0.4
-alterparam up_on=1
+* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
+* because the default fallback steps the varactor's inner node out of range. Without the
+* ramp the bias input failed at tt, -40 C.
+optran 0 0 0 10n 10u 2u
+
+* idle, up held, down held, each at -0.4, 0 and +0.4 V. Every level is its own operating
+* point, because a dc sweep of vlevel continued from the last point into wrong solutions.
+* ngspice numbers plots in one sequence, so the nine operating points are op1 to op9 and the
+* two small-signal runs ac10 and ac11, and a missing plot means a failed analysis.
+alterparam up_on=0
+alterparam down_on=0
 reset
-dc vlevel -0.4 0.4 0.4
+alter vlevel dc=-0.4
+op
+strcmp other $curplot op1
+if $other <> 0
+  echo "error: no operating point for idle at -0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set idle_m = "$&difference"
+set idle_m_cm = "$&common"
+alter vlevel dc=0
+op
+strcmp other $curplot op2
+if $other <> 0
+  echo "error: no operating point for idle at 0 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set idle_z = "$&difference"
+set idle_z_cm = "$&common"
+alter vlevel dc=0.4
+op
+strcmp other $curplot op3
+if $other <> 0
+  echo "error: no operating point for idle at 0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set idle_p = "$&difference"
+set idle_p_cm = "$&common"
+alterparam up_on=1
+alterparam down_on=0
+reset
+alter vlevel dc=-0.4
+op
+strcmp other $curplot op4
+if $other <> 0
+  echo "error: no operating point for up at -0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set up_m = "$&difference"
+set up_m_cm = "$&common"
+alter vlevel dc=0
+op
+strcmp other $curplot op5
+if $other <> 0
+  echo "error: no operating point for up at 0 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set up_z = "$&difference"
+set up_z_cm = "$&common"
+alter vlevel dc=0.4
+op
+strcmp other $curplot op6
+if $other <> 0
+  echo "error: no operating point for up at 0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set up_p = "$&difference"
+set up_p_cm = "$&common"
 alterparam up_on=0
 alterparam down_on=1
 reset
-dc vlevel -0.4 0.4 0.4
+alter vlevel dc=-0.4
+op
+strcmp other $curplot op7
+if $other <> 0
+  echo "error: no operating point for down at -0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set down_m = "$&difference"
+set down_m_cm = "$&common"
+alter vlevel dc=0
+op
+strcmp other $curplot op8
+if $other <> 0
+  echo "error: no operating point for down at 0 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set down_z = "$&difference"
+set down_z_cm = "$&common"
+alter vlevel dc=0.4
+op
+strcmp other $curplot op9
+if $other <> 0
+  echo "error: no operating point for down at 0.4 V"
+  quit 1
+end
+let difference = i(vpinp) - i(vpinn)
+let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
+set down_p = "$&difference"
+set down_p_cm = "$&common"
+let icp = 1e-6*v(icp)
+set icp_a = "$&icp"
 
 * output conductance at each end of the swing, small signal, because it lies below the
 * scatter of the operating points. Plots change with every analysis, so the results are
 * kept in variables.
+alterparam up_on=0
 alterparam down_on=0
 reset
 alter vlevel dc=0.4
 ac lin 1 1 1
+strcmp other $curplot ac10
+if $other <> 0
+  echo "error: no small-signal run at +0.4 V"
+  quit 1
+end
 let conductance = real(i(vpinp) - i(vpinn))
 set top_p = "$&conductance"
 alter vlevel dc=-0.4
 ac lin 1 1 1
+strcmp other $curplot ac11
+if $other <> 0
+  echo "error: no small-signal run at -0.4 V"
+  quit 1
+end
 let conductance = real(i(vpinp) - i(vpinn))
 set top_n = "$&conductance"
 
-* a failed operating point ends a sweep early
-if length(dc1.v(vctrlp)) <> 3 or length(dc2.v(vctrlp)) <> 3 or length(dc3.v(vctrlp)) <> 3
-  echo "error: a sweep stopped early"
-  quit 1
-end
-let icp = 1e-6*dc1.v(icp)[0]
-let idle = dc1.i(vpinp) - dc1.i(vpinn)
-let up = dc2.i(vpinp) - dc2.i(vpinn)
-let down = dc3.i(vpinp) - dc3.i(vpinn)
-let idle_cm = (dc1.v(vctrlp) + dc1.v(vctrln))/2 - dc1.v(tank)
-let up_cm = (dc2.v(vctrlp) + dc2.v(vctrln))/2 - dc2.v(tank)
-let down_cm = (dc3.v(vctrlp) + dc3.v(vctrln))/2 - dc3.v(tank)
-
-foreach point 0 1 2
-  let icp_err_pct = 100*((up[$point] - idle[$point])/icp - 1)
-  print icp_err_pct
-  let icp_err_pct = 100*((idle[$point] - down[$point])/icp - 1)
-  print icp_err_pct
-  let cm_err_mv = 1000*idle_cm[$point]
-  print cm_err_mv
-  let cm_err_mv = 1000*up_cm[$point]
-  print cm_err_mv
-  let cm_err_mv = 1000*down_cm[$point]
-  print cm_err_mv
-end
+let icp = $icp_a
+let icp_err_pct = 100*(($up_m - $idle_m)/icp - 1)
+print icp_err_pct
+let icp_err_pct = 100*(($idle_m - $down_m)/icp - 1)
+print icp_err_pct
+let cm_err_mv = $idle_m_cm
+print cm_err_mv
+let cm_err_mv = $up_m_cm
+print cm_err_mv
+let cm_err_mv = $down_m_cm
+print cm_err_mv
+let icp_err_pct = 100*(($up_z - $idle_z)/icp - 1)
+print icp_err_pct
+let icp_err_pct = 100*(($idle_z - $down_z)/icp - 1)
+print icp_err_pct
+let cm_err_mv = $idle_z_cm
+print cm_err_mv
+let cm_err_mv = $up_z_cm
+print cm_err_mv
+let cm_err_mv = $down_z_cm
+print cm_err_mv
+let icp_err_pct = 100*(($up_p - $idle_p)/icp - 1)
+print icp_err_pct
+let icp_err_pct = 100*(($idle_p - $down_p)/icp - 1)
+print icp_err_pct
+let cm_err_mv = $idle_p_cm
+print cm_err_mv
+let cm_err_mv = $up_p_cm
+print cm_err_mv
+let cm_err_mv = $down_p_cm
+print cm_err_mv
 
 * vctrlp at the top of the swing for rout_p, vctrln for rout_n
 let rout_p_mohm = 1e-6/abs($top_p)
