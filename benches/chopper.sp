@@ -41,23 +41,31 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 * differential level held, common mode free
 vlevel vctrlp vctrln {level}
 
-* Newton converges from the operating levels of the regulator outputs and drains. Without them
+* Newton converges from the operating levels of the regulators and drains. Without them
 * ngspice falls back to a pseudo-transient, which overflows the kit varactor's charge expression.
-* The pmos cascode gates sit near 0.3 V at ss, 1.62 V and 700 uA, and near 0.6 V or above elsewhere.
-.options rshunt=1e12 gminsteps=0 srcsteps=0
+* The levels follow the supply, which stands for the corner: the pmos cascode gates sit near
+* 0.25 V at ss, 1.62 V and near 1.1 V at ff, 1.98 V.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 itl1=1000
+.param sag={vdd-1.8}
 .nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
 .nodeset v(xcore.fp)={vdd-0.22} v(xcore.fn)={vdd-0.22} v(xcore.dump)={vdd-0.22}
 .nodeset v(xcore.xout.da)={vdd-0.2} v(xcore.xout.db)={vdd-0.2} v(xcore.xout.dx)=0.26 v(xcore.xout.dy)=0.26
-.nodeset v(xcore.xout.oa)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.ob)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.gr)={vdd < 1.7 ? 0.3 : 0.6} v(xcore.xout.ox)=1.1 v(xcore.xout.oy)=1.1
+.nodeset v(xcore.xout.oa)={0.66+2.3*sag} v(xcore.xout.ob)={0.66+2.3*sag} v(xcore.xout.gr)={0.84+2.6*sag} v(xcore.xout.ox)=1.05 v(xcore.xout.oy)=1.05
 .nodeset v(xcore.vsink)=0.75
+.nodeset v(xcore.xout.xra.a)={vdd-0.6+1.05*sag} v(xcore.xout.xra.b)={vdd-0.6+1.05*sag} v(xcore.xout.xra.c)={0.69-0.3*sag} v(xcore.xout.xra.m)={vdd-0.25} v(xcore.xout.xra.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xra.t)={0.75+1.2*sag}
+.nodeset v(xcore.xout.xrb.a)={vdd-0.6+1.05*sag} v(xcore.xout.xrb.b)={vdd-0.6+1.05*sag} v(xcore.xout.xrb.c)={0.69-0.3*sag} v(xcore.xout.xrb.m)={vdd-0.25} v(xcore.xout.xrb.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xrb.t)={0.75+1.2*sag}
+.nodeset v(xcore.xout.xrr.a)={vdd-0.6+1.05*sag} v(xcore.xout.xrr.b)={vdd-0.6+1.05*sag} v(xcore.xout.xrr.c)={0.69-0.3*sag} v(xcore.xout.xrr.m)={vdd-0.25} v(xcore.xout.xrr.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xrr.t)={0.75+1.2*sag}
+.nodeset v(xcore.xout.xrx.a)={0.665-0.3*sag} v(xcore.xout.xrx.b)={0.665-0.3*sag} v(xcore.xout.xrx.c)={vdd-1.28+0.34*sag} v(xcore.xout.xrx.m)=0.2 v(xcore.xout.xrx.nk)=0.9 v(xcore.xout.xrx.t)={vdd-0.7}
+.nodeset v(xcore.xout.xry.a)={0.665-0.3*sag} v(xcore.xout.xry.b)={0.665-0.3*sag} v(xcore.xout.xry.c)={vdd-1.28+0.34*sag} v(xcore.xout.xry.m)=0.2 v(xcore.xout.xry.nk)=0.9 v(xcore.xout.xry.t)={vdd-0.7}
 
 .save i(vlevel) v(chop)
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 135n 0 20p
-if time[length(time)-1] < 135n - 1p
+* sixteen whole cycles after the first exchange, eight to settle and eight measured
+tran 10p 170n 0 20p
+if time[length(time)-1] < 170n - 1p
   echo "error: transient stopped early"
   quit 1
 end

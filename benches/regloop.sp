@@ -10,7 +10,7 @@ doocp loop gain of the five regulating amplifiers of the output stage
 
 * the kit varactor can fail the operating point, and 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge.
-.options rshunt=1e12 gminsteps=0 srcsteps=0
+.options rshunt=1e12 gminsteps=0 srcsteps=0 itl1=1000
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -38,7 +38,7 @@ rchopb chopbx chopb 50
 * core blocks
 xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
 xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
-xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy sa sb sx sy sr stage
+xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vbrp da db dx dy sa sb sx sy sr stage
 xcmfb vdd vss en vctrlp vctrln vtank icm vsink cmfb
 cwfp fp vss 40f
 cwfn fn vss 40f
@@ -75,14 +75,21 @@ cwn vctrln vss 100f
 * differential level held, common mode free
 vlevel vctrlp vctrln {level}
 
-* Newton converges from the operating levels of the regulator outputs and drains. Without them
+* Newton converges from the operating levels of the regulators and drains. Without them
 * ngspice falls back to a pseudo-transient, which overflows the kit varactor's charge expression.
-* The pmos cascode gates sit near 0.3 V at ss, 1.62 V and 700 uA, and near 0.6 V or above elsewhere.
+* The levels follow the supply, which stands for the corner: the pmos cascode gates sit near
+* 0.25 V at ss, 1.62 V and near 1.1 V at ff, 1.98 V.
+.param sag={vdd-1.8}
 .nodeset v(vctrlp)={vtank+level/2} v(vctrln)={vtank-level/2} v(xlf.zp)={vtank+level/2} v(xlf.zn)={vtank-level/2}
 .nodeset v(fp)={vdd-0.22} v(fn)={vdd-0.22} v(dump)={vdd-0.22} v(da)={vdd-0.2} v(db)={vdd-0.2} v(dx)=0.26 v(dy)=0.26
-.nodeset v(ra)={vdd < 1.7 ? 0.3 : 0.6} v(sa)={vdd < 1.7 ? 0.3 : 0.6} v(rb)={vdd < 1.7 ? 0.3 : 0.6} v(sb)={vdd < 1.7 ? 0.3 : 0.6} v(rr)={vdd < 1.7 ? 0.3 : 0.6} v(sr)={vdd < 1.7 ? 0.3 : 0.6}
-.nodeset v(rx)=1.1 v(sx)=1.1 v(ry)=1.1 v(sy)=1.1
+.nodeset v(ra)={0.66+2.3*sag} v(sa)={0.66+2.3*sag} v(rb)={0.66+2.3*sag} v(sb)={0.66+2.3*sag} v(rr)={0.84+2.6*sag} v(sr)={0.84+2.6*sag}
+.nodeset v(rx)=1.05 v(sx)=1.05 v(ry)=1.05 v(sy)=1.05
 .nodeset v(vsink)=0.75
+.nodeset v(xra.a)={vdd-0.6+1.05*sag} v(xra.b)={vdd-0.6+1.05*sag} v(xra.c)={0.69-0.3*sag} v(xra.m)={vdd-0.25} v(xra.pk)={vdd-0.9+0.75*sag} v(xra.t)={0.75+1.2*sag}
+.nodeset v(xrb.a)={vdd-0.6+1.05*sag} v(xrb.b)={vdd-0.6+1.05*sag} v(xrb.c)={0.69-0.3*sag} v(xrb.m)={vdd-0.25} v(xrb.pk)={vdd-0.9+0.75*sag} v(xrb.t)={0.75+1.2*sag}
+.nodeset v(xrr.a)={vdd-0.6+1.05*sag} v(xrr.b)={vdd-0.6+1.05*sag} v(xrr.c)={0.69-0.3*sag} v(xrr.m)={vdd-0.25} v(xrr.pk)={vdd-0.9+0.75*sag} v(xrr.t)={0.75+1.2*sag}
+.nodeset v(xrx.a)={0.665-0.3*sag} v(xrx.b)={0.665-0.3*sag} v(xrx.c)={vdd-1.28+0.34*sag} v(xrx.m)=0.2 v(xrx.nk)=0.9 v(xrx.t)={vdd-0.7}
+.nodeset v(xry.a)={0.665-0.3*sag} v(xry.b)={0.665-0.3*sag} v(xry.c)={vdd-1.28+0.34*sag} v(xry.m)=0.2 v(xry.nk)=0.9 v(xry.t)={vdd-0.7}
 
 .control
 set num_threads=1

@@ -1,28 +1,38 @@
 .subckt regp vdd vss sense ref out vbrn
-Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ high vgs leaves the pair saturated under the loads near vdd
-Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the sensing input
-Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the reference unit
-Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter-scale output branch sets the loop crossover with the cascode gate
-Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long for gain, wide enough that the output reaches 0.3 V at ss, -40 C
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xmb out b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=2.32 as=3.48 pd=17.16 ps=26.3 $ three reference units, 30 uA
+Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low-vt loads leave room above the inputs at 1.62 V
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half-scale output branch sets the crossover with the cascode gate
+Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, the output stays below 1.1 V
+Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ reaches 0.3 V at ss, -40 C, and sets the gain
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* cascode gate
+Xks pk vbrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter reference unit
+Xkd pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, about 0.2 V of drain-source for mb
 .ends regp
 
 .subckt regn vdd vss sense ref out vbrp
-Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA from the regulator bias
-Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low-vt input keeps the tail saturated at 1.62 V
-Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the sensing input
-Xla a a vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide diodes sit low and leave room under the inputs at ff, 125 C
-Xlb b b vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Xma c a vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ quarter-scale output branch sets the loop crossover with the cascode gate
-Xmo out b vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xmc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pmos output mirror lets the output reach 1.3 V
-Xmp out c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 ad=2.32 as=3.48 pd=17.16 ps=26.3 $ three bias units, 30 uA
+Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt input keeps the tail saturated at 1.62 V
+Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xla a a vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide diodes sit low and leave room under the inputs at ss, -40 C
+Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xma c a vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ half-scale output branch sets the crossover with the cascode gate
+Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xmk out nk m vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode, the output stays above 0.9 V
+Xmc c c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ standard vt for output resistance, sets the gain
+Xmp out c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+
+* cascode gate
+Xks nk vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter bias unit
+Xkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, about 0.2 V of drain-source for mo
 .ends regn
 
-.subckt stage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy oa ob ox oy gr
+.subckt stage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vbrp da db dx dy oa ob ox oy gr
 
 * source a
 Xa da vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1280 l=1 nf=64 ad=188.5 as=188.5 pd=1319 ps=1319 $ 8 units of w=160 l=1: 100 uA each within 0.2 V of vdd, long for output resistance
@@ -79,6 +89,7 @@ Xty2p oy p2bd gkp vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.35 ad=11.6 as=11.6 pd
 * dump replica
 Xr dump vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2560 l=1 nf=128 ad=374.1 as=374.1 pd=2617 ps=2617 $ both sources' worth, more than both tails
 Xrc vss gr dump vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=119.6 as=119.6 pd=834.6 ps=834.6 $ same as the fold-node cascodes
+Xrf dump vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=4 ad=5.8 as=8.7 pd=42.9 ps=64.35 $ about 100 uA, keeps the dump pole above 100 MHz when the tails take most of the replica at 70 uA
 
 * chopping phases
 Xn1a p1 chopb n1a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum nor gate of the non-overlap generator
@@ -114,7 +125,7 @@ Xd4p pg2b p2d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 .ends stage
 
 .subckt out vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vrefp vrefn vbrn vbrp
-Xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp da db dx dy oa ob ox oy gr stage
+Xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vbrp da db dx dy oa ob ox oy gr stage
 
 * regulators, each exchanged with its own source or sink
 Xra vdd vss da vrefp oa vbrn regp
