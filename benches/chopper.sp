@@ -52,11 +52,6 @@ vlevel vctrlp vctrln {level}
 .nodeset v(xcore.xout.da)={vdd-0.2} v(xcore.xout.db)={vdd-0.2} v(xcore.xout.dx)=0.26 v(xcore.xout.dy)=0.26
 .nodeset v(xcore.xout.oa)={0.66+2.3*sag} v(xcore.xout.ob)={0.66+2.3*sag} v(xcore.xout.gr)={0.84+2.6*sag} v(xcore.xout.ox)=1.05 v(xcore.xout.oy)=1.05
 .nodeset v(xcore.vsink)=0.75
-.nodeset v(xcore.xout.xra.a)={vdd-0.6+1.05*sag} v(xcore.xout.xra.b)={vdd-0.6+1.05*sag} v(xcore.xout.xra.c)={0.69-0.3*sag} v(xcore.xout.xra.m)={vdd-0.25} v(xcore.xout.xra.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xra.t)={0.75+1.2*sag}
-.nodeset v(xcore.xout.xrb.a)={vdd-0.6+1.05*sag} v(xcore.xout.xrb.b)={vdd-0.6+1.05*sag} v(xcore.xout.xrb.c)={0.69-0.3*sag} v(xcore.xout.xrb.m)={vdd-0.25} v(xcore.xout.xrb.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xrb.t)={0.75+1.2*sag}
-.nodeset v(xcore.xout.xrr.a)={vdd-0.6+1.05*sag} v(xcore.xout.xrr.b)={vdd-0.6+1.05*sag} v(xcore.xout.xrr.c)={0.69-0.3*sag} v(xcore.xout.xrr.m)={vdd-0.25} v(xcore.xout.xrr.pk)={vdd-0.9+0.75*sag} v(xcore.xout.xrr.t)={0.75+1.2*sag}
-.nodeset v(xcore.xout.xrx.a)={0.665-0.3*sag} v(xcore.xout.xrx.b)={0.665-0.3*sag} v(xcore.xout.xrx.c)={vdd-1.28+0.34*sag} v(xcore.xout.xrx.m)=0.2 v(xcore.xout.xrx.nk)=0.9 v(xcore.xout.xrx.t)={vdd-0.7}
-.nodeset v(xcore.xout.xry.a)={0.665-0.3*sag} v(xcore.xout.xry.b)={0.665-0.3*sag} v(xcore.xout.xry.c)={vdd-1.28+0.34*sag} v(xcore.xout.xry.m)=0.2 v(xcore.xout.xry.nk)=0.9 v(xcore.xout.xry.t)={vdd-0.7}
 
 .save i(vlevel) v(chop)
 
