@@ -61,15 +61,15 @@ optran 0 0 0 10n 10u 2u
 
 * idle, up held, down held, each at -0.4, 0 and +0.4 V. Every level is its own operating
 * point, because a dc sweep of vlevel continued from the last point into wrong solutions.
-* ngspice numbers plots in one sequence, so the nine operating points are op1 to op9 and the
-* two small-signal runs ac10 and ac11, and a missing plot means a failed analysis.
+* a failed analysis leaves the last plot current, which is caught before its values are read
 alterparam up_on=0
 alterparam down_on=0
 reset
 alter vlevel dc=-0.4
+set before = $curplot
 op
-strcmp other $curplot op1
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for idle at -0.4 V"
   quit 1
 end
@@ -78,9 +78,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set idle_m = "$&difference"
 set idle_m_cm = "$&common"
 alter vlevel dc=0
+set before = $curplot
 op
-strcmp other $curplot op2
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for idle at 0 V"
   quit 1
 end
@@ -89,9 +90,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set idle_z = "$&difference"
 set idle_z_cm = "$&common"
 alter vlevel dc=0.4
+set before = $curplot
 op
-strcmp other $curplot op3
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for idle at 0.4 V"
   quit 1
 end
@@ -103,9 +105,10 @@ alterparam up_on=1
 alterparam down_on=0
 reset
 alter vlevel dc=-0.4
+set before = $curplot
 op
-strcmp other $curplot op4
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for up at -0.4 V"
   quit 1
 end
@@ -114,9 +117,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set up_m = "$&difference"
 set up_m_cm = "$&common"
 alter vlevel dc=0
+set before = $curplot
 op
-strcmp other $curplot op5
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for up at 0 V"
   quit 1
 end
@@ -125,9 +129,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set up_z = "$&difference"
 set up_z_cm = "$&common"
 alter vlevel dc=0.4
+set before = $curplot
 op
-strcmp other $curplot op6
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for up at 0.4 V"
   quit 1
 end
@@ -139,9 +144,10 @@ alterparam up_on=0
 alterparam down_on=1
 reset
 alter vlevel dc=-0.4
+set before = $curplot
 op
-strcmp other $curplot op7
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for down at -0.4 V"
   quit 1
 end
@@ -150,9 +156,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set down_m = "$&difference"
 set down_m_cm = "$&common"
 alter vlevel dc=0
+set before = $curplot
 op
-strcmp other $curplot op8
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for down at 0 V"
   quit 1
 end
@@ -161,9 +168,10 @@ let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
 set down_z = "$&difference"
 set down_z_cm = "$&common"
 alter vlevel dc=0.4
+set before = $curplot
 op
-strcmp other $curplot op9
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no operating point for down at 0.4 V"
   quit 1
 end
@@ -181,18 +189,20 @@ alterparam up_on=0
 alterparam down_on=0
 reset
 alter vlevel dc=0.4
+set before = $curplot
 ac lin 1 1 1
-strcmp other $curplot ac10
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no small-signal run at +0.4 V"
   quit 1
 end
 let conductance = real(i(vpinp) - i(vpinn))
 set top_p = "$&conductance"
 alter vlevel dc=-0.4
+set before = $curplot
 ac lin 1 1 1
-strcmp other $curplot ac11
-if $other <> 0
+strcmp other $curplot $before
+if $other = 0
   echo "error: no small-signal run at -0.4 V"
   quit 1
 end
