@@ -56,9 +56,9 @@ vlevel vctrlp vctrln {level}
 .save i(vlevel) v(chop)
 
 .control
-* the operating point goes straight to a pseudo-transient in 10 ns steps when Newton fails,
+* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
 * because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 0
+optran 0 0 0 10n 10u 2u
 set wr_vecnames
 set wr_singlescale
 * sixteen whole cycles after the first exchange, eight to settle and eight measured

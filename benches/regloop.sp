@@ -39,7 +39,7 @@ rchopb chopbx chopb 50
 xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
 xsw vdd vss up upb dn dnb fp fn dump vbn vbnc sw
 xstage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vbrp da db dx dy sa sb sx sy sr stage
-xcmfb vdd vss en vctrlp vctrln vtank icm vsink cmfb
+xcmfb vdd vss en vctrlp vctrln vtank icm vbp vbrp vsink cmfb
 cwfp fp vss 40f
 cwfn fn vss 40f
 cwdump dump vss 40f
@@ -93,6 +93,10 @@ vlevel vctrlp vctrln {level}
 
 .control
 set num_threads=1
+
+* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
+* because the default fallback steps the varactor's inner node out of range
+optran 0 0 0 10n 10u 2u
 
 * worst margin of each kind, kept in a plot of its own
 setplot new

@@ -46,9 +46,9 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 .save v(vctrlp) v(vctrln) v(tank)
 
 .control
-* the operating point goes straight to a pseudo-transient in 10 ns steps when Newton fails,
+* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
 * because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 0
+optran 0 0 0 10n 10u 2u
 set wr_vecnames
 set wr_singlescale
 tran 1n 1.2u 0 5n

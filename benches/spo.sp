@@ -70,9 +70,9 @@ vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3
 .save i(vpinp) i(vpinn) v(vctrlp) v(vctrln) v(ref) v(div) v(hold) v(vdd)
 
 .control
-* the operating point goes straight to a pseudo-transient in 10 ns steps when Newton fails,
+* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
 * because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 0
+optran 0 0 0 10n 10u 2u
 set wr_vecnames
 set wr_singlescale
 tran 10p $&stop 0 1n
