@@ -45,31 +45,34 @@ Xc1 m1 vcp f1 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=
 Xc2 integ vcp f2 vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xc1
 Xm1c m1 vcn mc1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ cascode for the dc gain that a held pump needs
 Xm2c integ vcn mc2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xm1c
-Xm1 mc1 m1 rm1 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the current density of Xsk at rest, so integ rests where Xsk takes 10 uA
+Xm1 mc1 m1 rm1 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ near the current density of Xsk at rest, so integ rests in the middle of its range
 Xm2 mc2 m1 rm2 vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ same as Xm1
 Xrm1 rm1 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kohm, the same drop as Xrsk
 Xrm2 rm2 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ same as Xrm1
 
-* integrator, zero near 0.25 MHz
-XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=172 $ 159 kohm
-XcZ integcap vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, slews at 2.5 V/us on the 10 uA tail
+* integrator, zero near 0.7 MHz
+XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=238 $ 220 kohm, with the 15 uS pair sets a 2.3 to 4.9 MHz crossover
+XcZ integcap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the windup during a slewed approach short
 
 * sink gate: the bias feeds the diode forward, the amplifier trims it with a fixed steal
 Xff vsink vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ half a source unit, the nominal diode current at every setting
-Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA that Xsk takes back at rest
-Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at rest and up to 40 uA, short gate for a fast integ node
-Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain near 1.7 mS at every setting
+Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA that Xsk takes back at rest
+Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA at rest, so the sinks can rise by 20 uA of diode current at every setting
+Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain nearly constant over the settings
 Xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a sink unit (1:16 per side). Its pole with the 1.3 pF of sink gates tracks the setting
 * start-up assist. Two comparators watch the sensed common mode against thresholds about
-* 150 mV either side of the tank. While it is low, the source gate is pulled down and the
+* 90 mV either side of the tank. While it is low, the source gate is pulled down and the
 * sinks are held off; while it is high, current is pushed into the sink diode. Either way
 * the tails are switched off and the integrator is held at its resting level, so the loop
 * takes over without a wound-up integrator. Nothing is added on the outputs.
 XfR vdd vtank tankrep vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ own follower, so the threshold currents leave tankref alone
 XsR tankrep icm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 uA like the other followers
 XhiI thi vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.5 uA through the upper threshold resistor
-XrHi thi tankrep vss sky130_fd_pr__res_high_po w=0.35 l=92 $ 85 kohm, 128 mV at the follower, 150 mV at the outputs
-XrLo tankrep tlo vss sky130_fd_pr__res_high_po w=0.35 l=92 $ same as XrHi
+XrHi thi tankrep vss sky130_fd_pr__res_high_po w=0.35 l=54 $ 50 kohm, 75 mV at the follower, 90 mV at the outputs
+XrLo tankrep tlo vss sky130_fd_pr__res_high_po w=0.35 l=54 $ same as XrHi
+XcHi thi tankrep sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ holds the threshold while icm is kicked
+XcLo tankrep tlo sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ same as XcHi
+Xcicm icm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ bypass against the tail switch kick
 XloI tlo icm vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=2 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ 1.5 uA through the lower threshold resistor
 
 XlA lod sense lt vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.9 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ native, same input range as the main pair
@@ -102,12 +105,12 @@ Xpu vbp low pu vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 Xrpu pu vss vss sky130_fd_pr__res_high_po w=0.35 l=17 $ 16 kohm, about 40 uA more through the source diode. A resistor, so no bias gate is kicked
 Xso vsink low vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sinks off while low
 Xpd pdn highb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch of the sink boost
-Xrpd pdn vsink vss sky130_fd_pr__res_high_po w=0.35 l=36 $ 33 kohm, about 30 uA more into the sink diode
+Xrpd pdn vsink vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, about 90 uA more into the sink diode
 
 Xts ts idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tails during the assist, a few mV at 10 uA. In the source, so icm is not kicked
-Xrs rest vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA, twice the resting current of Xsk, charges the 4 pF at 5 V/us
-Xrd rest rest rrd vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice Xsk, its gate is the resting integrator level
-Xrrd rrd vss vss sky130_fd_pr__res_high_po w=0.7 l=5.5 $ half of Xrsk
+Xrs rest vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the resting current of Xsk
+Xrd rest rest rrd vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of Xsk, its gate is the resting integrator level
+Xrrd rrd vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ copy of Xrsk
 Xhn integcap busy rest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the integrator during the assist
 Xhp integcap idle rest vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as Xhn
 .ends cmfb
