@@ -51,14 +51,14 @@ Xrm1 rm1 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ 10 kohm, the same drop 
 Xrm2 rm2 vss vss sky130_fd_pr__res_high_po w=0.35 l=11 $ same as Xrm1
 
 * integrator, zero near 0.7 MHz
-XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=238 $ 220 kohm, with the 15 uS pair sets a 2.3 to 4.9 MHz crossover
+XrZ integ integcap vss sky130_fd_pr__res_high_po w=0.35 l=238 $ 220 kohm, with the 15 uS pair sets a 1.7 to 3.4 MHz crossover
 XcZ integcap vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps the windup during a slewed approach short
 
 * sink gate: the bias feeds the diode forward, the amplifier trims it with a fixed steal
 Xff vsink vbp vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=1 nf=4 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ half a source unit, the nominal diode current at every setting
-Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA that Xsk takes back at rest
-Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 20 uA at rest, so the sinks can rise by 20 uA of diode current at every setting
-Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain nearly constant over the settings
+Xfx vsink vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA that Xsk takes back at rest
+Xsk vsink integ rsk vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ 10 uA at rest and up to 40 uA, short gate for a fast integ node
+Xrsk rsk vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ 5 kohm holds the trim gain near 1.7 mS at every setting
 Xd vsink vsink vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half a sink unit (1:16 per side). Its pole with the 1.3 pF of sink gates tracks the setting
 * start-up assist. Two comparators watch the sensed common mode against thresholds about
 * 90 mV either side of the tank. While it is low, the source gate is pulled down and the
@@ -108,9 +108,9 @@ Xpd pdn highb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 Xrpd pdn vsink vss sky130_fd_pr__res_high_po w=0.35 l=12 $ 11 kohm, about 90 uA more into the sink diode
 
 Xts ts idle vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ opens the tails during the assist, a few mV at 10 uA. In the source, so icm is not kicked
-Xrs rest vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ the resting current of Xsk
-Xrd rest rest rrd vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of Xsk, its gate is the resting integrator level
-Xrrd rrd vss vss sky130_fd_pr__res_high_po w=0.35 l=5.5 $ copy of Xrsk
+Xrs rest vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ twice the resting current of Xsk
+Xrd rest rest rrd vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ twice Xsk, its gate is the resting integrator level
+Xrrd rrd vss vss sky130_fd_pr__res_high_po w=0.7 l=5.5 $ half of Xrsk
 Xhn integcap busy rest vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds the integrator during the assist
 Xhp integcap idle rest vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as Xhn
 .ends cmfb
