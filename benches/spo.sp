@@ -1,14 +1,15 @@
 doocp static phase offset from net charge per cycle at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n settle=10 measured=4 calibrated=6
+.param period=10n first_settle=20 settle=6 measured=4 calibrated=6
 
 * reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
-* operating point, each later one with a ramp cycle, and every level then runs settle plus
-* measured cycles. Level 0 adds calibrated cycles with div 20 ps late. measure.spo counts the
-* same cycles, so a change here must be made there too.
+* operating point and settles over first_settle cycles, because the release of the PFD moves the
+* common mode. Each later level starts with a ramp cycle and runs settle plus measured cycles.
+* Level 0 adds calibrated cycles with div 20 ps late. measure.spo counts the same cycles, so a
+* change here must be made there too.
 .param first=1
-.param zero_at={first+settle+measured}
+.param zero_at={first+first_settle+measured}
 .param late_at={zero_at+1+settle+measured}
 .param high_at={late_at+calibrated}
 .param stop_at={high_at+1+settle+measured}

@@ -9,8 +9,9 @@ LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
 CALIBRATION_LEVEL = "0"
 CALIBRATION_DELAY = 20e-12
 
-# the bench's settle, measured and calibrated parameters
-SETTLING_CYCLES = 10
+# the bench's settle, measured and calibrated parameters. The first level settles longer in
+# the bench, and every level is measured over its last cycles.
+SETTLING_CYCLES = 6
 MEASURED_CYCLES = 4
 CALIBRATION_SETTLING_CYCLES = 2
 
@@ -103,9 +104,10 @@ def find_run(groups, level, late):
 
 
 def window(cycles, skip, count, name):
+    """The last count cycles, after at least skip settling cycles."""
     if len(cycles) < skip + count:
         raise MeasureError(f"{len(cycles)} cycles at {name}, needs {skip + count}")
-    return cycles[skip:skip + count]
+    return cycles[len(cycles) - count:]
 
 
 def alternating(charges):
