@@ -1,7 +1,7 @@
 doocp supply current at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n settle=10 measured=20 stop=1.05u
+.param period=10n settle=10 measured=20 stop=1.35u
 .csparam period={period}
 .csparam settle={settle}
 .csparam measured={measured}

@@ -24,8 +24,11 @@ Ibias 0 ibias 10u
 Vsel0 sel0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
 Vsel1 sel1 0 {(icp_ua>=350) ? vdd : 0}
 
-* en rises after the operating point so that ctrl starts from its reset state
-Ven en 0 pwl(0 0 20n 0 20.1n {vdd})
+* en rises after the operating point so that ctrl starts from its reset state. It is driven
+* through 1 kohm, because an ideal edge onto the start-up assist stopped the run at 105 ns with
+* timestep too small.
+Ven enx 0 pwl(0 0 20n 0 20.1n {vdd})
+Ren enx en 1k
 
 * reference
 Vref refsrc 0 pulse(0 {vdd} 1n 100p 100p 4.9n 10n)

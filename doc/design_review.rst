@@ -38,7 +38,7 @@ below. No limit was eased.
    * - R5
      - The sink transconductance changes 3 to 10 times with setting and temperature. A loop set for 1 MHz at 70 uA crosses at 11 to 30 MHz at 700 uA with 32 to 52 degrees of margin, outside the 1 to 8 MHz band.
      - serious
-     - The amplifier bias current (pin icm of the bias block) scales inversely with the setting, from 25 uA at 70 uA to 2.5 uA at 700 uA. The band is 0.3 to 8 MHz, with non-dominant poles at least five times above the highest crossover.
+     - First built as an amplifier bias inverse to the setting, which starved the amplifier (C1). Replaced by a fixed-bias amplifier whose trim of the sink gate has a gain independent of the setting, so the crossover stays at 1.65 to 3.4 MHz without switching. The band is 0.3 to 8 MHz, with non-dominant poles at least five times above the highest crossover.
      - cmloop bench (crossover_mhz beside pm_deg) at 70 and 700 uA and at -40, 27 and 125 C at all corners
    * - R6
      - Switches that park the outputs on vtank draw 400 pC from the tank centre tap and cannot finish in 32 cycles (R·C1 is 90 ns). Their off leakage at ff and 125 C (10 to 20 nA each with 0.2 V across) adds 3 to 6 ps of offset at 70 uA.
@@ -53,12 +53,12 @@ below. No limit was eased.
    * - R8
      - The 32-cycle park ends well before the outputs reach vtank at 70 uA. With en tied high the count starts during the supply ramp, from a counter in an unknown state.
      - serious
-     - The control logic (rtl/ctrl.sv) is held in reset while en or the bias-good flag is low. It then forces the 700 uA setting and holds the PFD for 64 reference cycles before release.
+     - The control logic (rtl/ctrl.sv) is held in reset while en or the bias-good flag is low. It then forces the 700 uA setting for 64 reference cycles, applies the selected setting, and releases the PFD 32 cycles later.
      - Startup bench: row startup with en tied high through the supply ramp, and the project row startup_enable_late with en rising 0.5 us after it. The logic reset test in Icarus is not built yet.
    * - R9
      - The rows imply about 306 ngspice runs. At the first per-run estimates CI needed about 250 CPU-minutes, which is over 30 minutes on 8 cores before layout and the flow.
      - serious
-     - Each spo level starts from an operating point with the outputs preset by .ic and runs 4 settling and 8 measured cycles, 135 ns in all. The lock run lasts 4.5 us of simulated time, with the control logic in Icarus through d_cosim.
+     - One spo transient a sample holds all three levels and the calibration, 520 ns from the DC solution. The lock run lasts 4.6 us of simulated time, with the control logic in Icarus through d_cosim.
      - CI wall time and the longest run, recorded in the design notes
    * - R10
      - The overlap pulse cannot stay within 150 to 250 ps, because gate delays spread 1.9 to 2.7 times between ff at 125 C and ss at -40 C.
@@ -110,8 +110,8 @@ A second review of the corrected plan raised three more cases.
      - Chopping carries the chopped drain capacitances across the regulator offsets in the same direction each cycle, and their charge does not cancel (about 57 ps at 70 uA for 2 mV and 1 pF).
      - serious
      - Each regulating amplifier senses the drain of the source or sink it serves and is exchanged with it. Its output is switched between the two cascode gates by the chopping phases. Each chopped drain then keeps its voltage, and the fold nodes alternate.
-     - fixed in the circuit, not yet shown
-     - spo row over mismatch (30 samples), which is still open for other causes and listed
+     - fixed in the circuit; the exchange of the regulator outputs leaves a charge per exchange that follows the output level, open and listed
+     - chopper_residual row and spo row over mismatch (30 samples)
    * - S2
      - A lock run that ends soon after release lets a loop that never locks pass.
      - serious
@@ -124,3 +124,162 @@ A second review of the corrected plan raised three more cases.
      - The project row spo_tank_ends holds spo.spo_ps within +/-15 ps at vtank 0.8 and 1.0 V for 70 and 700 uA at all corners, at nominal and without mismatch. Where it is unmet it is listed in signoff/pending.
      - open and listed
      - spo_tank_ends row
+
+Review of the first circuit
+---------------------------
+
+The whole first-cut macro was read and its failing runs repeated with more nodes saved, by
+reviewers who had no part in it. Each case below comes from those runs. The fixes were built
+and are covered as listed. The figures quoted under "status" come from the whole sign-off run
+named in the design notes, unless a bench and corner are given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 27 8 30 10 20
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - status
+     - covered by
+   * - C1
+     - The common-mode amplifier was starved (first-stage tail near icm/22, 0.1 uA at 700 uA) and slewed at 0.03 to 0.3 V/us. Large disturbances lasted microseconds, which broke the ss_cold and ff_hot lock runs and start-up at ss_cold.
+     - serious
+     - New amplifier in cells/cmfb.spice: a folded cascode on a fixed 10 uA bias with a degenerated native input pair, PI zero near 0.7 MHz, a sink gate fed forward from the bias and trimmed by a fixed degenerated NMOS, and a start-up assist of two window comparators (about 90 mV either side of the tank) that pull the source gate or push the sink diode and hold the integrator at its resting level. The crossover stays at 1.65 to 3.4 MHz because the trim gain does not depend on the setting, so no switched degeneration is needed.
+     - loop fixed; recovery within 1 us not met in every start, listed
+     - cm_phase_margin row (36 runs), project row cm_recovery (benches/cmrecover.sp), startup and lock rows
+   * - C2
+     - The spo bench pinned the outputs by .ic, so the integrator started off its equilibrium and the measured cycles lay inside a common-mode transient.
+     - serious
+     - Every settled bench (spo, pump, idd, cmloop, selstep, chopper, regloop) starts from the circuit's own DC solution with .nodeset and a ramped pseudo-transient fallback. measure.spo prints cm_drift_mv and fails above 1 mV or with an output outside 0.55 to 1.25 V.
+     - fixed
+     - spo and spo_tank_ends rows; tests/test_spo.py
+   * - C3
+     - One 135 ns spo pass cost 35 to 45 CPU-s, a lock run 14 to 21 CPU-min, and the first whole run about 440 CPU-min.
+     - serious
+     - One transient per spo sample with all levels and the calibration, the pump current read at the core pins, trtol=1 with a 1 ns maximum step (37 CPU-s a sample against 92); the pump bench as operating points; start-up runs of 3 us; startup_enable_late at ss_cold alone.
+     - improved, the 200 CPU-minute budget not yet met
+     - CPU table in the design notes
+   * - C4
+     - The transmission gates handing each regulator's output to a cascode gate were nearly off at ss_cold (about 1 Mohm into 2 pF), so offsets of the regulators returned as phase offset.
+     - serious
+     - Standard-Vt cascodes put the gates away from mid-rail, low-Vt hand-over gates with full-rail drive settle in under 0.3 ns at every corner, and the regulators are single-stage amplifiers crossing over at 15.8 to 35 MHz, so an exchange settles within a few ns.
+     - hand-over fixed; a level-dependent charge per exchange found, listed
+     - project row chopper_residual (benches/chopper.sp over 10 mismatch samples); spo row
+   * - C5
+     - A change of setting threw the common mode by 0.3 to 0.8 V, the setting was applied on the releasing edge, and the selects were synchronized separately.
+     - serious
+     - The sink gate is fed forward from the source bias. rtl/ctrl.sv takes a select word only after two equal samples, applies the selected setting 32 cycles before release, and raises hold one cycle before any new setting.
+     - fixed at every corner on the select step
+     - project row select_step (benches/selstep.sp), startup rows
+   * - C6
+     - Output resistance at ff_hot cost 7.3 to 8.5 ps against a 2 ps budget line; the PMOS regulator ran out of range at 70 uA.
+     - serious
+     - New regulators with more gain and range; 8.7 to 24 Mohm per side at 700 uA and 178 to 445 Mohm at 70 uA at the swing ends.
+     - fixed at DC
+     - pump bench (rout_p_mohm, rout_n_mohm); spo_tank_ends row
+   * - C7
+     - Off select switches leaked 0.42 uA into vbn at ff_hot, so icp_accuracy read +9.77 % at 70 uA.
+     - serious
+     - Unused branches are switched off at their gates, and the stage-one mirrors are cascoded.
+     - see icp_accuracy in the results
+     - icp_accuracy row at ff_hot
+   * - C8
+     - None of the five regulating loops had a loop-gain run.
+     - serious
+     - benches/regloop.sp breaks each loop at the regulator output with a series voltage and a shunt current injection, in both chopper phases, with the real cascode, hand-over switch and load.
+     - 56.6 degrees or more wherever the operating point converges
+     - project rows regulator_margin_p, regulator_margin_n and regulator_margin_dump
+   * - C-m1
+     - The idd window was not settled (3.28 mA read against 3.585 mA of DC core current).
+     - minor
+     - The idd bench starts from its DC solution and averages 20 whole cycles from 10 cycles after release, and fails on common-mode drift over 1 mV.
+     - fixed
+     - supply_current row
+   * - C-m2
+     - The bias-good flag detects the input current only, not the mirror or cascode voltages.
+     - minor
+     - No change. The start-up bench now requires the pump current within 10 % and every regulator output more than 0.15 V from either rail after release, so a bias that is good for the flag but wrong for the pump fails there.
+     - open by choice
+     - startup rows (measure.startup)
+   * - C-m3
+     - The NMOS regulator tail sat in triode at ss_cold.
+     - minor
+     - New regn with a low-Vt input pair; the tail has 223 mV above saturation.
+     - fixed
+     - regloop row at ss_cold
+   * - C-m4
+     - The tails at 70 uA sit 14 to 21 mV above saturation, and the tail cascode is in triode at ss, 125 C, 700 uA (-54 mV).
+     - minor
+     - Not changed yet. It needs a lower vbnc or wider steering pairs.
+     - open, listed
+     - icp_accuracy at ss_cold
+   * - C-m5
+     - The n-side PMOS cascode had 57 mV of margin at ss_cold, vtank 1.0 V, +0.4 V.
+     - minor
+     - Standard-Vt cascodes; 81 mV at -40 C. At 125 C and 700 uA the p-side cascode has 29 mV, because the source, chopper and cascode do not fit 0.42 V at 800 uA with 70 mV each.
+     - open at 125 C, listed
+     - icp_accuracy and cm_error at vtank 1.0 V
+   * - C-m6
+     - The cmloop bench's ac analysis solved a new operating point after the pins were released and failed at some settings.
+     - minor
+     - The bench uses a pseudo-transient operating point with starting values for the bias and integrator.
+     - fixed, 36 of 36 runs print a figure
+     - cm_phase_margin row
+   * - C-m7
+     - The pump and cmloop benches park the chopper, so no bench exercised the hand-over gates.
+     - minor
+     - benches/chopper.sp runs the chopper with the outputs held and the tails idle.
+     - fixed
+     - chopper_residual row
+   * - C-m8
+     - The chop toggle had no reset.
+     - minor
+     - hold resets the toggle (cells/pfd.spice), so the chopper is parked while the PFD is held and the first falling ref edge after release always starts the same phase.
+     - fixed
+     - startup rows
+
+Review of the redesigned common-mode loop
+-----------------------------------------
+
+The new common-mode loop, its start-up assist and the new output stage were reviewed by a
+reviewer who had no part in them and got only the specification, the plan and the changed
+cells. The reviewer ran copies of the benches on the first version of the loop (window of
+about 150 mV, 4 pF integrating capacitor). The second version narrowed the window and sped up
+the integrator before this table was entered.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 10 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - status
+     - covered by
+   * - L1
+     - Recovery missed 1 us at tt as well as at the corner ends: from vdd at tt, 70 uA the common mode was still 32 to 39 mV off after 1.5 us, and at ss_cold, 700 uA up to 100 mV. The integrator hold acted through the zero resistor only, and after the assist let go 150 mV from vtank the loop tailed off slowly.
+     - serious
+     - Window narrowed to about 90 mV, a 1 pF integrating capacitor behind 220 kohm (zero near 0.7 MHz), quieter thresholds and a stronger sink push. Every start now settles within 1.5 us, 11 of 24 within 1 us, worst 1.24 us.
+     - open, listed
+     - cm_recovery row
+   * - L2
+     - The high comparator's output cannot fall below its pair's common source, so at ff, 1.98 V, 125 C, vtank 1.0 V the sink push never fires and its first inverter sits near its trip point.
+     - serious
+     - Not fixed yet. A comparator output whose low level does not follow the input common mode (a PMOS pair or a folded mirror output) is planned.
+     - open, listed
+     - cm_recovery row at ff_hot and vtank 1.0 V, which the row does not yet run
+   * - L3
+     - The comparators chatter, four to six toggles within 100 ns, because they have no hysteresis.
+     - minor
+     - The thresholds are bypassed by capacitors and no longer glitch by more than about 5 mV. Hysteresis is not added yet.
+     - open, listed
+     - cm_recovery row
+   * - L4
+     - With a pump held on at ss, 1.62 V, 125 C, vtank 0.8 V, 700 uA the common-mode error is -18.7 mV, because the integrating node must reach 1.05 V and leaves the fold cascode 76 mV of drain voltage.
+     - minor
+     - Not fixed yet. A wider trim device or a higher fold node is planned. The row is met with 6 mV of margin.
+     - open
+     - cm_error row at ss_cold, 125 C

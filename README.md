@@ -12,7 +12,10 @@ The pump is a differential folded cascode whose common-mode feedback follows
 the VCO tank's common mode, so the varactors stay centred as the tank bias
 moves. Its PMOS sources and NMOS sinks are exchanged between the two sides at
 every reference cycle, together with their regulating amplifiers, so that
-their mismatch alternates in sign and cancels over two cycles.
+their mismatch alternates in sign and cancels over two cycles. The sink gate
+is fed forward from the source bias and trimmed by an integrating amplifier
+on a fixed bias, and a start-up assist brings the outputs to the tank common
+mode after enable.
 
 ```
             +-----------------------------------------------------------+
@@ -89,9 +92,9 @@ every configuration in `signoff/`.
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit per block, and the top level `doocp.spice` |
+| cells | one SPICE subcircuit per block, the core `core.spice` (sw, out, cmfb, bias) and the top level `doocp.spice` |
 | rtl | the control logic and its `d_cosim` view |
-| benches | ngspice testbenches, one per row group |
+| benches | ngspice testbenches, one per row group, and `pfd.sp`, which is run by hand |
 | measure | measurement code read by the benches' post scripts |
 | tests | pytest tests of the measurement code, inputs in `tests/cases` |
 | signoff | the sign-off configuration, the locked limits and the pending list |
