@@ -58,7 +58,9 @@ Rdiv divsrc div 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 10p 4.6u 0 1n
+* a 1 ns maximum step ran into the start-up of the common-mode assist with too long a step
+* and stopped with timestep too small at ss_cold and ff_hot
+tran 10p 4.6u 0 200p
 if time[length(time)-1] < 4.6u - 1p
   echo "error: transient stopped early"
   quit 1
