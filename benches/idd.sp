@@ -1,7 +1,7 @@
 doocp supply current at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n settle=10 measured=20 stop=1.35u
+.param period=10n settle=90 measured=20 stop=2.15u
 .csparam period={period}
 .csparam settle={settle}
 .csparam measured={measured}
@@ -56,7 +56,9 @@ end
 
 let half = v(vdd)[0]/2
 
-* window of whole reference cycles, each from a quarter period ahead of its ref edge
+* window of whole reference cycles, each from a quarter period ahead of its ref edge. It starts
+* 90 cycles after the release, because the common mode still crept 1.2 mV across a window 40
+* cycles after it, on the slow tail of the integrator.
 let release = -1
 meas tran release when v(xdut.hold)=$&half fall=last
 if release < 0

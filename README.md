@@ -45,22 +45,27 @@ mode after enable.
 
 ## Results
 
-Figures on the schematic, from the whole sign-off run `signoff run
-signoff/doocp.toml` that `bash .ci/run` made in a fresh clone of this
-revision. Every open row stands in `signoff/pending` with its reason.
+Figures on the schematic from the whole sign-off run `signoff run
+signoff/doocp.toml` of revision 49c000a (4906 s of wall time and 615
+CPU-minutes on eight cores), except where a bench run is named. Every open row
+stands in `signoff/pending` with its reason. Nothing is drawn yet.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| lock_typical | at most 3 us | 2.37 us (+5 % and -5 %) | tt | met |
-| lock_corners | at most 3 us | 2.37 us at tt, 2.09 us at ff_hot +5 %, no lock in 3.8 us at ss_cold and at ff_hot -5 % | all corners | open |
-| supply_current | at most 5 mA | 3.28 mA | tt, 700 uA | met |
-| icp_accuracy | within 10 % | -1.4 to +9.8 % at tt and ff_hot, up to -195 % at ss_cold with vtank 1.0 V | all | open |
-| cm_error | within 25 mV | -26.8 mV at tt (125 C, pump held on), up to 612 mV at ss_cold | all | open |
-| cm_phase_margin | at least 55 deg | 62.8 deg or more in 30 of 36 runs, 6 runs without an operating point | all | open |
-| startup | at most 10 us | 3.1 to 4.1 us at tt and ff_hot, not settled in 6 us at ss_cold, 700 uA | all | open |
-| startup_enable_late (project row) | at most 10 us | not settled in 6 us at ss_cold, 700 uA | all | open |
-| spo | within 15 ps, 3 sigma | not measured: 23 of 180 mismatch samples without an operating point, others up to tens of ns at the swing ends | all | open |
-| spo_tank_ends (project row) | within 15 ps | 170 ps at tt (70 uA, vtank 0.8 V), 243 ps at ss_cold (700 uA, vtank 1.0 V) | all | open |
+| spo | within 15 ps, 3 sigma | -0.02 ps at 0 V, -46.5 ps at +0.4 V (70 uA) and -13.6 ps (700 uA) on nominal devices; up to 100 ps over mismatch at 70 uA | all | open |
+| spo_tank_ends (project row) | within 15 ps | same level-dependent offset, 3 of 12 runs unsettled | all | open |
+| icp_accuracy | within 10 % | up to +32 % at 70 and 140 uA, some operating points without pump current | all | open |
+| cm_error | within 25 mV | up to -99 mV at ss_cold, 700 uA | all | open |
+| cm_phase_margin | at least 55 deg | 87.3 to 105.4 deg, 36 of 36 runs | all | met |
+| startup | at most 10 us | 1.99 us at 700 uA at every corner; 70 uA reads 18 to 28 % too much pump charge | all | open |
+| startup_enable_late (project row) | at most 10 us | 2.53 us at 700 uA, 70 uA as startup | ss_cold | open |
+| lock_typical | at most 3 us | 1.20 us at +5 %, 1.24 us at -5 % after release (`signoff sim` of the lock bench at revision 7fa3142) | tt | met |
+| lock_corners | at most 3 us | 1.20 to 1.48 us after release, worst ff_hot at -5 % (`signoff sim` of the lock bench at each corner, revision 7fa3142) | all | met |
+| supply_current | at most 5 mA | 4.20 mA (idd bench at tt, window not yet settled within 1 mV) | tt, 700 uA | see below |
+| select_step (project row) | at most 1 us | 0 to 0.054 us, peak 14 mV | all | met |
+| cm_recovery (project row) | at most 1 us | 1.00 to 1.14 us | all | open |
+| regulator margins (project rows) | at least 55 deg | 56.0 deg or more, 2 of 18 runs unsettled at 700 uA, 125 C | all | open |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 15.6 ps at tt, 70 uA | all | open |
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
