@@ -3,12 +3,12 @@ Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=2.32 as=3.48 pd=17.16
 Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ near weak inversion at 15 uA for gm
 Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the sensing input
 Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the other load
 Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half-scale output branch sets the crossover with the cascode gate
-Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirrors the reference side into the output branch
 Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, leaves the output room up to 1.4 V at ff, 125 C
 Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ reaches 0.3 V at ss, -40 C, and sets the gain
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output device
 
 * cascode gate
 Xks pk vbrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter reference unit
@@ -20,12 +20,12 @@ Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 ad=2.32 as=3.48 pd=1
 Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt input keeps the tail saturated at 1.62 V
 Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the sensing input
 Xla a a vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide diodes sit low and leave room under the inputs at ss, -40 C
-Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the other load
 Xma c a vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three-quarter output branch sets the crossover with the cascode gate
-Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output device
 Xmk out nk m vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode, the output stays above 0.9 V
 Xmc c c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ standard vt for output resistance, sets the gain
-Xmp out c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+Xmp out c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output mirror
 
 * cascode gate
 Xks nk vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter bias unit
