@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import edges, wrdata
-from measure.spo import alternating, integrate
+from measure.spo import alternating
 from measure.wrdata import MeasureError
 
 DATA_FILE = "chopper.dat"
@@ -40,7 +40,7 @@ def cycle_charges(time, current, chop):
         raise MeasureError("chopper edges are not one reference period apart")
     starts = toggles + period / 4
     starts = starts[starts + period <= time[-1]]
-    return np.array([integrate(time, current, start, start + period) for start in starts])
+    return np.array([edges.integrate(time, current, start, start + period) for start in starts])
 
 
 def analyse(time, current, chop, icp):

@@ -20,3 +20,11 @@ def rising(time, value, level):
 
 def falling(time, value, level):
     return crossings(time, value, level, rising=False)
+
+
+def integrate(time, value, start, stop):
+    """Trapezoidal integral of value from start to stop, with both ends interpolated."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))

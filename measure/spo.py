@@ -23,13 +23,6 @@ CM_DRIFT_LIMIT = 1e-3
 OUTPUT_RANGE = (0.55, 1.25)
 
 
-def integrate(time, current, start, stop):
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, current)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
-
-
 def release_time(time, hold, threshold):
     falls = edges.falling(time, hold, threshold)
     if len(falls) == 0:
@@ -72,7 +65,7 @@ def cycles(data, threshold):
             "delay": float(near[0] - edge),
             "level": float(np.mean(span)),
             "flat": float(np.ptp(span)) < FLAT_TOLERANCE,
-            "charge": integrate(time, data["ipin"], start, stop),
+            "charge": edges.integrate(time, data["ipin"], start, stop),
         })
     return result
 

@@ -13,13 +13,6 @@ GATE_MARGIN = 0.15
 SETTLED_PAIRS = 5
 
 
-def integrate(time, value, start, stop):
-    inside = (time > start) & (time < stop)
-    grid = np.concatenate(([start], time[inside], [stop]))
-    samples = np.interp(grid, time, value)
-    return float(np.sum((samples[1:] + samples[:-1]) / 2 * np.diff(grid)))
-
-
 def release_time(time, hold, threshold):
     falls = edges.falling(time, hold, threshold)
     if len(falls) == 0:
@@ -54,7 +47,7 @@ def cycles(data, threshold, release):
             raise MeasureError(f"no div edge within a quarter period of the ref edge at {edge:.4g} s")
         inside = (time >= start) & (time <= stop)
         gates = [float(np.mean(data[name][inside])) for name in GATES]
-        rows.append((start, nearest - edge, integrate(time, differential, start, stop),
+        rows.append((start, nearest - edge, edges.integrate(time, differential, start, stop),
                      float(np.max(np.abs(common[inside]))), gates))
     return rows
 
