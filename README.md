@@ -61,7 +61,7 @@ stands in `signoff/pending` with its reason. Nothing is drawn yet.
 | startup_enable_late (project row) | at most 10 us | 2.53 us at 700 uA, 70 uA as startup | ss_cold | open |
 | lock_typical | at most 3 us | 1.20 us at +5 %, 1.24 us at -5 % after release (`signoff sim` of the lock bench at revision 7fa3142) | tt | met |
 | lock_corners | at most 3 us | 1.20 to 1.48 us after release, worst ff_hot at -5 % (`signoff sim` of the lock bench at each corner, revision 7fa3142) | all | met |
-| supply_current | at most 5 mA | 4.20 mA (idd bench at tt, window not yet settled within 1 mV) | tt, 700 uA | see below |
+| supply_current | at most 5 mA | 4.20 mA (`signoff sim` of the idd bench at revision d4c8c9d) | tt, 700 uA | met |
 | select_step (project row) | at most 1 us | 0 to 0.054 us, peak 14 mV | all | met |
 | cm_recovery (project row) | at most 1 us | 1.00 to 1.14 us | all | open |
 | regulator margins (project rows) | at least 55 deg | 56.0 deg or more, 2 of 18 runs unsettled at 700 uA, 125 C | all | open |
