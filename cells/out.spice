@@ -1,22 +1,23 @@
 .subckt regp vdd vss sense ref out vbrn
-Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=3 ad=2.32 as=3.48 pd=17.16 ps=26.3 $ three reference units, 30 uA
-Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ near weak inversion at 15 uA for gm
+Xt t vbrn vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 $ eight reference units, 80 uA, so the loop settles early in each 10 ns chopper phase
+Xi1 a sense t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ moderate inversion at 40 uA
 Xi2 b ref t vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the sensing input
-Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ low-vt loads leave room above the inputs at 1.62 V
-Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the other load
-Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ half-scale output branch sets the crossover with the cascode gate
-Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ mirrors the reference side into the output branch
-Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ cascode, leaves the output room up to 1.4 V at ff, 125 C
-Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ reaches 0.3 V at ss, -40 C, and sets the gain
-Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=9 l=3 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output device
+Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ low-vt loads leave room above the inputs at 1.62 V, short for a fast mirror pole
+Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the other load
+Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half-scale output branch sets the crossover with the cascode gate
+Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirrors the reference side into the output branch
+Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, leaves the output room up to 1.4 V at ff, 125 C
+Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the gain, short enough to keep its pole near 200 MHz
+Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ same as the other output device
 
 * cascode gate
 Xks pk vbrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter reference unit
-Xkd pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, about 0.2 V of drain-source for mb
+Xkd pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, about 0.4 V of drain-source for mb at 20 uA
+Xkc vdd pk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1 pF holds pk, which the output swing at each exchange would kick through the cascode
 .ends regp
 
 .subckt regn vdd vss sense ref out vbrp
-Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=2 nf=3 ad=2.32 as=3.48 pd=17.16 ps=26.3 $ three bias units, 30 uA
+Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ twelve bias units, 120 uA, so the loop settles early in each 10 ns chopper phase
 Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt input keeps the tail saturated at 1.62 V
 Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the sensing input
 Xla a a vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide diodes sit low and leave room under the inputs at ss, -40 C
@@ -29,7 +30,8 @@ Xmp out c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18
 
 * cascode gate
 Xks nk vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter bias unit
-Xkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, about 0.2 V of drain-source for mo
+Xkd nk nk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak diode, about 0.35 V of drain-source for mo at 45 uA
+Xkc vss nk vss vss sky130_fd_pr__nfet_01v8 w=12 l=10 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1 pF holds nk against the kick of each exchange
 .ends regn
 
 .subckt stage vdd vss chop chopb fp fn dump vctrlp vctrln vsink vbp vbrp da db dx dy oa ob ox oy gr
