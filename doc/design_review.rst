@@ -268,9 +268,9 @@ the integrator before this table was entered.
    * - L2
      - The high comparator's output cannot fall below its pair's common source, so at ff, 1.98 V, 125 C, vtank 1.0 V the sink push never fires and its first inverter sits near its trip point.
      - serious
-     - Not fixed yet. A comparator output whose low level does not follow the input common mode (a PMOS pair or a folded mirror output) is planned.
-     - open, listed
-     - cm_recovery row at ff_hot and vtank 1.0 V, which the row does not yet run
+     - A PMOS stage with a 1 uA current load now reads the comparator output against vdd. The crossed corner x_ff_lv (ff, 1.62 V, 125 C) showed the same fault, with the output held near 0.94 V.
+     - fixed
+     - cm_recovery row: ff_hot settles within 0.91 us
    * - L3
      - The comparators chatter, four to six toggles within 100 ns, because they have no hysteresis.
      - minor

@@ -45,27 +45,28 @@ mode after enable.
 
 ## Results
 
-Figures on the schematic from the whole sign-off run `signoff run
-signoff/doocp.toml` of revision 49c000a (4906 s of wall time and 615
-CPU-minutes on eight cores), except where a bench run is named. Every open row
-stands in `signoff/pending` with its reason. Nothing is drawn yet.
+Figures on the schematic. The whole sign-off run `signoff run signoff/doocp.toml`
+of revision 49c000a took 4906 s of wall time and 615 CPU-minutes on eight cores.
+The regulators and the start-up assist changed after it, so most figures below
+come from `signoff sim` runs of single benches at the revision named. Every open
+row stands in `signoff/pending` with its reason. Nothing is drawn yet.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | -0.02 ps at 0 V, -46.5 ps at +0.4 V (70 uA) and -13.6 ps (700 uA) on nominal devices; up to 100 ps over mismatch at 70 uA | all | open |
-| spo_tank_ends (project row) | within 15 ps | same level-dependent offset, 3 of 12 runs unsettled | all | open |
-| icp_accuracy | within 10 % | up to +32 % at 70 and 140 uA, some operating points without pump current | all | open |
-| cm_error | within 25 mV | up to -99 mV at ss_cold, 700 uA | all | open |
-| cm_phase_margin | at least 55 deg | 87.3 to 105.4 deg, 36 of 36 runs | all | met |
-| startup | at most 10 us | 1.99 us at 700 uA at every corner; 70 uA reads 18 to 28 % too much pump charge | all | open |
-| startup_enable_late (project row) | at most 10 us | 2.53 us at 700 uA, 70 uA as startup | ss_cold | open |
-| lock_typical | at most 3 us | 1.20 us at +5 %, 1.24 us at -5 % after release (`signoff sim` of the lock bench at revision 7fa3142) | tt | met |
-| lock_corners | at most 3 us | 1.20 to 1.48 us after release, worst ff_hot at -5 % (`signoff sim` of the lock bench at each corner, revision 7fa3142) | all | met |
-| supply_current | at most 5 mA | 4.20 mA (`signoff sim` of the idd bench at revision d4c8c9d) | tt, 700 uA | met |
-| select_step (project row) | at most 1 us | 0 to 0.054 us, peak 14 mV | all | met |
-| cm_recovery (project row) | at most 1 us | 1.00 to 1.14 us | all | open |
-| regulator margins (project rows) | at least 55 deg | 56.0 deg or more, 2 of 18 runs unsettled at 700 uA, 125 C | all | open |
-| chopper_residual (project row) | within 2 ps, 3 sigma | 15.6 ps at tt, 70 uA | all | open |
+| spo | within 15 ps, 3 sigma | nominal devices at tt: within 0.001 ps at 0 V, +/-1.3 ps at the tank ends at 70 uA, +/-7.6 ps at 700 uA (931d1ac); mismatch samples not yet settled | all | open |
+| spo_tank_ends (project row) | within 15 ps | as above; 700 uA at vtank 1.0 V fails the drift check (931d1ac) | all | open |
+| icp_accuracy | within 10 % | -15.3 to +11.0 % at tt, 70 uA, from operating points that are not DC solutions (931d1ac) | all | open |
+| cm_error | within 25 mV | -28.2 mV at tt, 700 uA, vtank 1.0 V, same cause (931d1ac) | all | open |
+| cm_phase_margin | at least 55 deg | 87.3 to 105.4 deg, 36 of 36 runs (49c000a) | all | met |
+| startup | at most 10 us | 70 uA reads +44 % pump charge at tt (931d1ac); 700 uA settled at 1.99 us (49c000a) | all | open |
+| startup_enable_late (project row) | at most 10 us | 2.53 us at 700 uA (49c000a), 70 uA as startup | ss_cold | open |
+| lock_typical | at most 3 us | LOCK_TT | tt | met |
+| lock_corners | at most 3 us | LOCK_CORNERS | all | met |
+| supply_current | at most 5 mA | 4.76 mA (931d1ac) | tt, 700 uA | met |
+| select_step (project row) | at most 1 us | 0 to 0.079 us, peak 30 mV (931d1ac) | all | met |
+| cm_recovery (project row) | at most 1 us | 0.91 us at ff_hot, 1.025 us at tt, 1.19 us at ss_cold (776bcbf) | all | open |
+| regulator margins (project rows) | at least 55 deg | 61.5 deg or more; 2 of 18 runs without a settled operating point at ss_cold, 700 uA (931d1ac) | all | open |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 2.45 ps of 4 samples at tt, 70 uA (931d1ac) | all | open |
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
