@@ -6,13 +6,13 @@ Xla a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 
 Xlb b b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the other load
 Xma c a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ half-scale output branch sets the crossover with the cascode gate
 Xmb m b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirrors the reference side into the output branch
-Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ cascode, leaves the output room up to 1.4 V at ff, 125 C
+Xmk out pk m vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide cascode at low overdrive, leaves the output room up to 1.4 V at ff, 125 C
 Xmc c c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ sets the gain, short enough to keep its pole near 200 MHz
 Xmo out c vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=1.5 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ same as the other output device
 
 * cascode gate
 Xks pk vbrn vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter reference unit
-Xkd pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, about 0.4 V of drain-source for mb at 20 uA
+Xkd pk pk vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode, about 0.35 V of drain-source for mb under the wide cascode
 Xkc vdd pk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1 pF holds pk, which the output swing at each exchange would kick through the cascode
 .ends regp
 
@@ -20,13 +20,13 @@ Xkc vdd pk vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=10 nf=2 ad=1.74 as=3.48 pd=12.
 Xt t vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ twelve bias units, 120 uA, so the loop settles early in each 10 ns chopper phase
 Xi1 a sense t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ low-vt input keeps the tail saturated at 1.62 V
 Xi2 b ref t vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the sensing input
-Xla a a vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ wide diodes sit low and leave room under the inputs at ss, -40 C
-Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ matches the other load
-Xma c a vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ three-quarter output branch sets the crossover with the cascode gate
-Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output device
+Xla a a vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ wide diodes sit low and leave the inputs room at 60 uA, ss and ff, 125 C
+Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the other load
+Xma c a vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ three-quarter output branch sets the crossover with the cascode gate
+Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ same as the other output device
 Xmk out nk m vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode, the output stays above 0.9 V
-Xmc c c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ standard vt for output resistance, sets the gain
-Xmp out c vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output mirror
+Xmc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ low vt and wide, so 45 uA fits at ss, 1.62 V, -40 C
+Xmp out c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output mirror
 
 * cascode gate
 Xks nk vbrp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter bias unit

@@ -283,3 +283,65 @@ the integrator before this table was entered.
      - Not fixed yet. A wider trim device or a higher fold node is planned. The row is met with 6 mV of margin.
      - open
      - cm_error row at ss_cold, 125 C
+
+Review of the faster regulators
+-------------------------------
+
+The faster regulating amplifiers and the new output stage of the upper assist comparator were
+reviewed by a reviewer who had no part in them and got the specification, the plan and the
+changed cells. The reviewer ran copies of the regloop and cmrecover benches and standalone
+headroom sweeps of both amplifiers at ss, 1.62 V and at ff, 1.98 V, on nominal devices. The
+pump, spo, chopper, start-up and idd benches were not run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 10 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - status
+     - covered by
+   * - R1
+     - The sink regulator's output mirror (standard-Vt PMOS, w=9 l=2) could not carry three quarters of 60 uA at ss, 1.62 V, -40 C: node c sat at 0.069 V, Xma was 91 mV into triode, and the sink drains sat 56 to 61 mV below vrefn.
+     - medium
+     - Low-Vt mirror of w=9 l=1, and diodes and mirrors of twice the width, so the same currents run at a lower overdrive.
+     - fixed
+     - regulator_margin_n, spo
+   * - R2
+     - The sink regulator's input pair was 84 mV into triode at ss, 1.62 V, 700 uA, 125 C and 151 mV at ff, 1.98 V, 125 C.
+     - medium
+     - The wider diodes sit lower and give the pair its drain-source back.
+     - fixed
+     - regulator_margin_n
+   * - R3
+     - The weaker cascode-gate diode of the source regulator left its output cascode Xmk 59 to 306 mV into triode at ff, 1.98 V, 125 C for the real gate levels (1.1 to 1.35 V), so the loop gain fell by 18 dB and the output resistance at 70 uA to 30 to 34 Mohm against 30 Mohm.
+     - medium
+     - The diode is back at l = 1.5, and Xmk is four times wider, so its low overdrive keeps Xmb saturated under a high pk.
+     - fixed
+     - regulator_margin_p, spo
+   * - R4
+     - The regloop bench gave no value at ff_hot, 700 uA, -40 C, because its operating point failed.
+     - medium
+     - Not fixed. Every operating point of the settled benches is a pseudo-transient state (design notes), and such runs still fail now and then at other cases.
+     - open, listed
+     - regulator margin rows
+   * - R5
+     - With en low at ff, 1.98 V, 125 C the flag of the upper comparator floated high, because its current load comes from icm, which is off. The sink push then ran and the core drew 157 uA against 13 uA.
+     - low
+     - An nmos holds the flag low while en is low.
+     - fixed
+     - none: no row covers the current with en low
+   * - R6
+     - The five regulators draw about 0.54 mA more.
+     - medium
+     - The idd bench reads 4.76 mA at tt against 5 mA.
+     - accepted
+     - supply_current
+   * - R7
+     - At 36 to 38 MHz of crossover (125 C, 70 uA) a step still keeps about 10 % at the end of a phase.
+     - low
+     - Judged by the chopper and spo benches, which read -3.8 ps (70 uA) and -5.5 ps (700 uA) at +0.4 V with the tails idle.
+     - open, listed
+     - chopper_residual, spo
