@@ -45,10 +45,12 @@ Vinjn sensen vctrln 0 ac 1
 + v(ibias)=0.75 v(xcore.icm)=0.75 v(xcore.xcmfb.integ)=0.7 v(xcore.xcmfb.integcap)=0.7
 + v(xcore.vsink)=0.7
 
-* the outputs are pinned for a first operating point and released before the ac run,
-* because a free output lets the first iterates overflow the varactor's charge expression
-rpinp vctrlp pinp 1
-rpinn vctrln pinn 1
+* The outputs are held through 1 Mohm, so the operating point is solved once and the iterates
+* of a free output cannot overflow the varactor's charge expression. Near the crossover each
+* output's 220 pF is below 300 ohm, and the holding current stays in the nA range because
+* the loop keeps the common mode at vtank.
+rpinp vctrlp pinp 1meg
+rpinn vctrln pinn 1meg
 vpinp pinp 0 {vtank}
 vpinn pinn 0 {vtank}
 
@@ -59,9 +61,6 @@ set num_threads=1
 * from the starting values failed at some corners and the default 100 ns fallback then
 * stepped the varactor's inner node out of range.
 optran 0 0 0 10n 10u 0
-op
-alter rpinp resistance=1e15
-alter rpinn resistance=1e15
 ac dec 50 1k 1g
 
 let gain = -(v(vctrlp)+v(vctrln))/(v(sensep)+v(sensen))
