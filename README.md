@@ -45,28 +45,27 @@ mode after enable.
 
 ## Results
 
-Figures on the schematic. The whole sign-off run `signoff run signoff/doocp.toml`
-of revision 49c000a took 4906 s of wall time and 615 CPU-minutes on eight cores.
-The regulators and the start-up assist changed after it, so most figures below
-come from `signoff sim` runs of single benches at the revision named. Every open
-row stands in `signoff/pending` with its reason. Nothing is drawn yet.
+Figures on the schematic from the whole sign-off run `signoff run signoff/doocp.toml`
+of revision cfd201a (5455 s of wall time and 686 CPU-minutes on eight cores),
+except where a bench run is named. Every open row stands in `signoff/pending`
+with its reason. Nothing is drawn yet.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | nominal devices at tt: within 0.001 ps at 0 V; the chopper bench reads -3.8 ps at 70 uA and -5.5 ps at 700 uA at +0.4 V (ee2b909), and the spo bench +/-1.3 ps and +/-7.6 ps at the tank ends before the headroom fixes (931d1ac); mismatch samples not yet settled | all | open |
-| spo_tank_ends (project row) | within 15 ps | as above; 700 uA at vtank 1.0 V fails the drift check (931d1ac) | all | open |
-| icp_accuracy | within 10 % | -15.3 to +11.0 % at tt, 70 uA, from operating points that are not DC solutions (931d1ac) | all | open |
-| cm_error | within 25 mV | -28.2 mV at tt, 700 uA, vtank 1.0 V, same cause (931d1ac) | all | open |
-| cm_phase_margin | at least 55 deg | 87.3 to 105.4 deg, 36 of 36 runs (49c000a) | all | met |
-| startup | at most 10 us | 70 uA reads +44 % pump charge at tt (931d1ac); 700 uA settled at 1.99 us (49c000a) | all | open |
-| startup_enable_late (project row) | at most 10 us | 2.53 us at 700 uA (49c000a), 70 uA as startup | ss_cold | open |
-| lock_typical | at most 3 us | 1.44 us at +5 %, 1.64 us at -5 % after release (`signoff sim` of the lock bench at revision 7787a26) | tt | met |
-| lock_corners | at most 3 us | 1.27 to 1.64 us after release, worst tt at -5 % (the same runs at each corner) | all | met |
-| supply_current | at most 5 mA | 4.76 mA (931d1ac) | tt, 700 uA | met |
-| select_step (project row) | at most 1 us | 0 to 0.079 us, peak 30 mV (931d1ac) | all | met |
-| cm_recovery (project row) | at most 1 us | 0.91 us at ff_hot, 1.025 us at tt, 1.19 us at ss_cold (776bcbf) | all | open |
-| regulator margins (project rows) | at least 55 deg | 63.0 deg or more; 3 of 18 runs lose their operating point to a varactor overflow (ee2b909) | all | open |
-| chopper_residual (project row) | within 2 ps, 3 sigma | 2.45 ps of 4 samples at tt, 70 uA (931d1ac) | all | open |
+| spo | within 15 ps, 3 sigma | 18.5 ps at tt, 70 uA (29 of 30 samples), 30.5 to 50.6 ps elsewhere; 27 of 180 runs without a settled operating point | all | open |
+| spo_tank_ends (project row) | within 15 ps | -17.7 to +18.5 ps, 3 of 12 outside at 700 uA | all | open |
+| icp_accuracy | within 10 % | -100 to +44.9 %, from operating points that are not DC solutions | all | open |
+| cm_error | within 25 mV | -90.6 to +87.6 mV, same cause | all | open |
+| cm_phase_margin | at least 55 deg | 87.5 to 105.5 deg, 36 of 36 runs (`signoff sim` of the cmloop bench at revision 3f8b512); the whole run lost one run to its operating point | all | met |
+| startup | at most 10 us | 70 uA reads +42 to +45 % pump charge | all | open |
+| startup_enable_late (project row) | at most 10 us | 70 uA reads +38.8 % pump charge | ss_cold | open |
+| lock_typical | at most 3 us | 1.45 us at +5 %, 1.65 us at -5 % after release | tt | met |
+| lock_corners | at most 3 us | 1.27 to 1.65 us after release | all | met |
+| supply_current | at most 5 mA | 4.77 mA | tt, 700 uA | met |
+| select_step (project row) | at most 1 us | 0 us at every corner and setting | all | met |
+| cm_recovery (project row) | at most 1 us | 0.76 to 1.14 us, 3 of 6 above 1 us | all | open |
+| regulator margins (project rows) | at least 55 deg | 63.0 deg or more; 3 of 18 runs without an operating point | all | open |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 6.09 ps at tt, 70 uA | all | open |
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
