@@ -65,7 +65,7 @@ with its reason. Nothing is drawn yet.
 | select_step (project row) | at most 1 us | 0 us at every corner and setting | all | met |
 | cm_recovery (project row) | at most 1 us | 0.76 to 1.14 us, 3 of 6 above 1 us | all | open |
 | regulator margins (project rows) | at least 55 deg | 63.0 deg or more; 3 of 18 runs without an operating point | all | open |
-| chopper_residual (project row) | within 2 ps, 3 sigma | 6.09 ps at 70 uA, 2.68 ps at 700 uA | all | open |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 6.09 ps at 70 uA, 2.68 ps at 700 uA | tt | open |
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
