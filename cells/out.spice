@@ -25,7 +25,7 @@ Xlb b b vss vss sky130_fd_pr__nfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.
 Xma c a vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ three-quarter output branch sets the crossover with the cascode gate
 Xmo m b vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ same as the other output device
 Xmk out nk m vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ cascode, the output stays above 0.9 V
-Xmc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ low vt and wide, so 45 uA fits at ss, 1.62 V, -40 C
+Xmc c c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ low vt and short, so 45 uA fits at ss, 1.62 V, -40 C
 Xmp out c vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ same as the other output mirror
 
 * cascode gate

@@ -52,7 +52,7 @@ with its reason. Nothing is drawn yet.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | 18.5 ps at tt, 70 uA (29 of 30 samples), 30.5 to 50.6 ps elsewhere; 27 of 180 runs without a settled operating point | all | open |
+| spo | within 15 ps, 3 sigma | 18.5 ps at tt, 70 uA (29 of 30 samples), 30.5 to 50.6 ps elsewhere; 27 of 180 runs without a settled operating point, and the others read with the common mode still 25 to 30 mV below vtank and rising | all | open |
 | spo_tank_ends (project row) | within 15 ps | -17.7 to +18.5 ps, 3 of 12 outside at 700 uA | all | open |
 | icp_accuracy | within 10 % | -100 to +44.9 %, from operating points that are not DC solutions | all | open |
 | cm_error | within 25 mV | -90.6 to +87.6 mV, same cause | all | open |
