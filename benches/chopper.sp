@@ -53,17 +53,47 @@ vlevel vctrlp vctrln {level}
 .nodeset v(xcore.xout.oa)={0.66+2.3*sag} v(xcore.xout.ob)={0.66+2.3*sag} v(xcore.xout.gr)={0.84+2.6*sag} v(xcore.xout.ox)=1.05 v(xcore.xout.oy)=1.05
 .nodeset v(xcore.vsink)=0.75
 
-.save i(vlevel) v(chop)
+.save i(vlevel) v(chop) v(vdd)
 
 .control
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 2u
+* Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC with net current still in the outputs. The node
+* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
+* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
+* Where either step fails, both are repeated with a 20 us pseudo-transient.
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    optran 0 0 0 10n $schedule 2u
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
 set wr_vecnames
 set wr_singlescale
 * sixteen whole cycles after the first exchange, eight to settle and eight measured
 tran 10p 170n 0 20p
-if time[length(time)-1] < 170n - 1p
+set finished = 0
+if time[length(time)-1] > 170n - 1p
+  set finished = 1
+end
+if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end

@@ -6,7 +6,7 @@ doocp common-mode loop gain with the loop filter and varactors attached
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge
 * expression, which ngspice reports as errors.
-.options rshunt=1e12 gminsteps=0 srcsteps=0
+.options rshunt=1e12 gminsteps=0 srcsteps=0 itl1=1000
 
 * supplies and bias
 Vdd vdd 0 {vdd}
@@ -57,10 +57,35 @@ vpinn pinn 0 {vtank}
 .control
 set num_threads=1
 
-* The operating point goes straight to a 10 us pseudo-transient in 10 ns steps. Newton
-* from the starting values failed at some corners and the default 100 ns fallback then
-* stepped the varactor's inner node out of range.
-optran 0 0 0 10n 10u 0
+* Newton from rough nodesets fails at some corners, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC. The node voltages at the end of a 10 us
+* pseudo-transient become the nodesets of a copy of this deck (newton.sp), from which Newton
+* alone finds the DC solution. Where either step fails, both are
+* repeated with a 20 us pseudo-transient.
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    optran 0 0 0 10n $schedule 0
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
 ac dec 50 1k 1g
 
 let gain = -(v(vctrlp)+v(vctrln))/(v(sensep)+v(sensen))

@@ -1,7 +1,7 @@
 doocp pump current, common mode and output resistance over the swing
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param up_on=0 down_on=0
+.param up_from=0 up_to=0 down_from=0 down_to=0 level_from=0 level_to=0
 
 .include cells/core.spice
 
@@ -9,7 +9,7 @@ doocp pump current, common mode and output resistance over the swing
 * gmin and source stepping are off because their iterates overflow the varactor's charge expression.
 * With the default reltol the pin currents scattered by 5 uA from one level to the next. A
 * reltol of 1e-6 made the pseudo-transient operating point fail with the new common-mode loop.
-.options rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-4
+.options rshunt=1e12 gminsteps=0 srcsteps=0 reltol=1e-4 itl1=1000
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -21,11 +21,12 @@ vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
 vicp icp 0 {icp_ua}
 ricp icp 0 1meg
 
-* pump held, chopper parked
-vup upx 0 {up_on*vdd}
-vupb upbx 0 {(1-up_on)*vdd}
-vdn dnx 0 {down_on*vdd}
-vdnb dnbx 0 {(1-down_on)*vdd}
+* pump held, chopper parked. Each control ramps from its last value, so that a short transient
+* carries the circuit from one operating point to the next.
+vup upx 0 pwl(0 {up_from*vdd} 10n {up_from*vdd} 30n {up_to*vdd})
+vupb upbx 0 pwl(0 {(1-up_from)*vdd} 10n {(1-up_from)*vdd} 30n {(1-up_to)*vdd})
+vdn dnx 0 pwl(0 {down_from*vdd} 10n {down_from*vdd} 30n {down_to*vdd})
+vdnb dnbx 0 pwl(0 {(1-down_from)*vdd} 10n {(1-down_from)*vdd} 30n {(1-down_to)*vdd})
 vch chopx 0 {vdd}
 vchb chopbx 0 0
 rup upx up 50
@@ -48,202 +49,167 @@ xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * differential hold, common mode free
-vlevel vctrlp vctrln dc 0 ac 1
+vlevel vctrlp vctrln pwl(0 {level_from} 10n {level_from} 60n {level_to}) ac 1
 
 .nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(corep)={vtank} v(coren)={vtank}
 .nodeset v(xlf.zp)={vtank} v(xlf.zn)={vtank}
 
 .control
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range. Without the
-* ramp the bias input failed at tt, -40 C.
-optran 0 0 0 10n 10u 2u
+* Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC with net current still in the outputs. So the
+* first operating point starts from a 10 us pseudo-transient with the supplies ramped over
+* 2 us (20 us where either step fails), and every later one from a 250 ns transient out of the
+* last operating point to the new controls. The node voltages at the end of either
+* become the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC
+* solution.
+setplot new
+set results = $curplot
+let difference = vector(9)
+let common = vector(9)
+let conductance = vector(3)
 
-* idle, up held, down held, each at -0.4, 0 and +0.4 V. Every level is its own operating
-* point, because a dc sweep of vlevel continued from the last point into wrong solutions.
-* a failed analysis leaves the last plot current, which is caught before its values are read
-alterparam up_on=0
-alterparam down_on=0
-reset
-alter vlevel dc=-0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for idle at -0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set idle_m = "$&difference"
-set idle_m_cm = "$&common"
-alter vlevel dc=0
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for idle at 0 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set idle_z = "$&difference"
-set idle_z_cm = "$&common"
-alter vlevel dc=0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for idle at 0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set idle_p = "$&difference"
-set idle_p_cm = "$&common"
-alterparam up_on=1
-alterparam down_on=0
-reset
-alter vlevel dc=-0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for up at -0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set up_m = "$&difference"
-set up_m_cm = "$&common"
-alter vlevel dc=0
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for up at 0 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set up_z = "$&difference"
-set up_z_cm = "$&common"
-alter vlevel dc=0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for up at 0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set up_p = "$&difference"
-set up_p_cm = "$&common"
-alterparam up_on=0
-alterparam down_on=1
-reset
-alter vlevel dc=-0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for down at -0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set down_m = "$&difference"
-set down_m_cm = "$&common"
-alter vlevel dc=0
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for down at 0 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set down_z = "$&difference"
-set down_z_cm = "$&common"
-alter vlevel dc=0.4
-set before = $curplot
-op
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no operating point for down at 0.4 V"
-  quit 1
-end
-let difference = i(vpinp) - i(vpinn)
-let common = 1000*((v(vctrlp) + v(vctrln))/2 - v(tank))
-set down_p = "$&difference"
-set down_p_cm = "$&common"
-let icp = 1e-6*v(icp)
-set icp_a = "$&icp"
+* idle at 0, -0.4 and +0.4 V, up held at +0.4, 0 and -0.4 V, down held at -0.4, 0 and +0.4 V.
+* One control changes from each point to the next. The first point is at zero level, because
+* the pseudo-transient ran the outputs to -143 V at ss_cold, 70 uA, -40 C from -0.4 V.
+* Levels are in steps of 0.4 V, and slot is the row of each point in the results.
+compose ups values 0 0 0 1 1 1 0 0 0
+compose downs values 0 0 0 0 0 0 1 1 1
+compose steps values 1 0 2 2 1 0 0 1 2
+compose slot values 1 0 2 5 4 3 6 7 8
 
-* output conductance at each end of the swing, small signal, because it lies below the
-* scatter of the operating points. Plots change with every analysis, so the results are
-* kept in variables.
-alterparam up_on=0
-alterparam down_on=0
-reset
-alter vlevel dc=0.4
-set before = $curplot
-ac lin 1 1 1
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no small-signal run at +0.4 V"
-  quit 1
-end
-let conductance = real(i(vpinp) - i(vpinn))
-set top_p = "$&conductance"
-alter vlevel dc=-0.4
-set before = $curplot
-ac lin 1 1 1
-strcmp other $curplot $before
-if $other = 0
-  echo "error: no small-signal run at -0.4 V"
-  quit 1
-end
-let conductance = real(i(vpinp) - i(vpinn))
-set top_n = "$&conductance"
+foreach point 0 1 2 3 4 5 6 7 8
+  setplot $results
+  let value = ups[$point]
+  set up = "$&value"
+  let value = downs[$point]
+  set down = "$&value"
+  let value = 0.4*(steps[$point] - 1)
+  set level = "$&value"
 
-let icp = $icp_a
-let icp_err_pct = 100*(($up_m - $idle_m)/icp - 1)
-print icp_err_pct
-let icp_err_pct = 100*(($idle_m - $down_m)/icp - 1)
-print icp_err_pct
-let cm_err_mv = $idle_m_cm
-print cm_err_mv
-let cm_err_mv = $up_m_cm
-print cm_err_mv
-let cm_err_mv = $down_m_cm
-print cm_err_mv
-let icp_err_pct = 100*(($up_z - $idle_z)/icp - 1)
-print icp_err_pct
-let icp_err_pct = 100*(($idle_z - $down_z)/icp - 1)
-print icp_err_pct
-let cm_err_mv = $idle_z_cm
-print cm_err_mv
-let cm_err_mv = $up_z_cm
-print cm_err_mv
-let cm_err_mv = $down_z_cm
-print cm_err_mv
-let icp_err_pct = 100*(($up_p - $idle_p)/icp - 1)
-print icp_err_pct
-let icp_err_pct = 100*(($idle_p - $down_p)/icp - 1)
-print icp_err_pct
-let cm_err_mv = $idle_p_cm
-print cm_err_mv
-let cm_err_mv = $up_p_cm
-print cm_err_mv
-let cm_err_mv = $down_p_cm
-print cm_err_mv
+  if $point = 0
+    alterparam level_from=$level
+    alterparam level_to=$level
+    reset
+    set state = 0
+    foreach schedule 10u 20u
+      if $state = 0
+        optran 0 0 0 10n $schedule 2u
+        op
+        if v(vdd) > 1
+          wrnodev state.ic
+          shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+          shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+          destroy $curplot
+          remcirc
+          source newton.sp
+          alterparam level_from=$level
+          alterparam level_to=$level
+          reset
+          optran 1 0 0 0 10u 0
+          op
+          if v(vdd) > 1
+            set state = 1
+          end
+        end
+      end
+    end
+  else
+    alterparam up_from=$last_up
+    alterparam up_to=$up
+    alterparam down_from=$last_down
+    alterparam down_to=$down
+    alterparam level_from=$last_level
+    alterparam level_to=$level
+    reset
+    optran 1 0 0 0 10u 0
+    tran 1n 250n 0 2n
+    set finished = 0
+    if time[length(time)-1] > 250n - 1p
+      set finished = 1
+    end
+    if $finished = 0
+      echo "error: no transient to up $up, down $down at $level V"
+      quit 1
+    end
+    wrnodev state.ic
+    shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+    destroy $curplot
+    remcirc
+    source newton.sp
+    alterparam up_from=$up
+    alterparam up_to=$up
+    alterparam down_from=$down
+    alterparam down_to=$down
+    alterparam level_from=$level
+    alterparam level_to=$level
+    reset
+    optran 1 0 0 0 10u 0
+    op
+  end
+  set operating = $curplot
+  set state = 0
+  let net = i(vpinp) + i(vpinn)
+  if abs(net) < 1n
+    if v(vdd) > 1
+      set state = 1
+    end
+  end
+  if $state = 0
+    echo "error: no operating point for up $up, down $down at $level V"
+    quit 1
+  end
+  let icp = 1e-6*v(icp)
+
+  * output conductance at the ends of the swing, small signal, pump idle
+  if $point > 0
+    if $point < 3
+      ac lin 1 1 1
+      set sweep = $curplot
+      set state = 0
+      let slope = real(i(vpinp) - i(vpinn))
+      if abs(slope) > 0
+        set state = 1
+      end
+      if $state = 0
+        echo "error: no small-signal run at $level V"
+        quit 1
+      end
+      setplot $results
+      let conductance[$point] = {$sweep}.slope
+      destroy $sweep
+    end
+  end
+
+  setplot $results
+  let index = slot[$point]
+  let difference[index] = {$operating}.i(vpinp) - {$operating}.i(vpinn)
+  let common[index] = 1000*(({$operating}.v(vctrlp) + {$operating}.v(vctrln))/2 - {$operating}.v(tank))
+  let icp = {$operating}.icp
+  destroy $operating
+  set last_up = $up
+  set last_down = $down
+  set last_level = $level
+end
+
+* rows 0 to 2 idle, 3 to 5 up held, 6 to 8 down held, each at -0.4, 0 and +0.4 V.
+* up current is up less idle, down current idle less down, at each level.
+setplot $results
+foreach index 0 1 2
+  let icp_err_pct = 100*((difference[$index + 3] - difference[$index])/icp - 1)
+  print icp_err_pct
+  let icp_err_pct = 100*((difference[$index] - difference[$index + 6])/icp - 1)
+  print icp_err_pct
+  let cm_err_mv = common[$index]
+  print cm_err_mv
+  let cm_err_mv = common[$index + 3]
+  print cm_err_mv
+  let cm_err_mv = common[$index + 6]
+  print cm_err_mv
+end
 
 * vctrlp at the top of the swing for rout_p, vctrln for rout_n
-let rout_p_mohm = 1e-6/abs($top_p)
-let rout_n_mohm = 1e-6/abs($top_n)
+let rout_p_mohm = 1e-6/abs(conductance[2])
+let rout_n_mohm = 1e-6/abs(conductance[1])
 print rout_p_mohm rout_n_mohm
 quit 0
 .endc

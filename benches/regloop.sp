@@ -94,10 +94,12 @@ vlevel vctrlp vctrln {level}
 .control
 set num_threads=1
 
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 2u
-
+* Newton from these nodesets fails at some corners, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC. The node voltages at the end of a 10 us
+* pseudo-transient, with the supplies ramped over 2 us, become the nodesets of a copy of this
+* deck (newton.sp), from which Newton alone finds the DC solution. Every ac sweep then solves
+* its own operating point from those nodesets. Where either step fails, both are repeated
+* with a 20 us pseudo-transient.
 * worst margin of each kind, kept in a plot of its own
 setplot new
 set results = $curplot
@@ -111,7 +113,32 @@ let crossover_dump_mhz = 0
 foreach chopping 1 2
   alterparam phase=$chopping
   reset
-  op
+  set state = 0
+  foreach schedule 10u 20u
+    if $state = 0
+      optran 0 0 0 10n $schedule 2u
+      op
+      if v(vdd) > 1
+        wrnodev state.ic
+        shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+        shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+        destroy $curplot
+        remcirc
+        source newton.sp
+        alterparam phase=$chopping
+        reset
+        optran 1 0 0 0 10u 0
+        op
+        if v(vdd) > 1
+          set state = 1
+        end
+      end
+    end
+  end
+  if $state = 0
+    echo "error: no operating point in phase $chopping"
+    quit 1
+  end
   let cm_mv = 1000*((v(vctrlp) + v(vctrln))/2 - v(vtank))
   if abs(cm_mv) > 25
     echo "error: output common mode $&cm_mv mV from vtank in phase $chopping"

@@ -40,19 +40,49 @@ xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * the kit varactor's charge expression overflows under gmin and source stepping
-.options rshunt=1e12 gminsteps=0 srcsteps=0
+.options rshunt=1e12 gminsteps=0 srcsteps=0 itl1=1000
 .nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(xlf.zp)={vtank} v(xlf.zn)={vtank}
 
-.save v(vctrlp) v(vctrln) v(tank)
+.save v(vctrlp) v(vctrln) v(tank) v(vdd)
 
 .control
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 2u
+* Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC with net current still in the outputs. The node
+* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
+* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
+* Where either step fails, both are repeated with a 20 us pseudo-transient.
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    optran 0 0 0 10n $schedule 2u
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
 set wr_vecnames
 set wr_singlescale
 tran 1n 1.2u 0 5n
-if time[length(time)-1] < 1.2u - 1p
+set finished = 0
+if time[length(time)-1] > 1.2u - 1p
+  set finished = 1
+end
+if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end

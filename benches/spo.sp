@@ -1,7 +1,7 @@
 doocp static phase offset from net charge per cycle at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n first_settle=20 settle=6 measured=4 calibrated=6
+.param period=10n first_settle=6 settle=6 measured=4 calibrated=6
 
 * reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
 * operating point and settles over first_settle cycles, because the release of the PFD moves the
@@ -22,7 +22,7 @@ doocp static phase offset from net charge per cycle at zero phase error
 * gmin and source stepping are off because their iterates overflow the varactor's charge expression.
 * trtol=1 lets the truncation error place fine steps at the pump edges alone, so the maximum
 * step can be long. The default trtol with a 20 ps maximum step read the calibration 6 % low.
-.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1
+.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1 itl1=1000
 
 * supplies and bias
 vdd vdd 0 {vdd}
@@ -71,13 +71,43 @@ vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3
 .save i(vpinp) i(vpinn) v(vctrlp) v(vctrln) v(ref) v(div) v(hold) v(vdd)
 
 .control
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 2u
+* Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC with net current still in the outputs. The node
+* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
+* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
+* Where either step fails, both are repeated with a 20 us pseudo-transient.
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    optran 0 0 0 10n $schedule 2u
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
 set wr_vecnames
 set wr_singlescale
 tran 10p $&stop 0 1n
-if time[length(time)-1] < stop - 1p
+set finished = 0
+if time[length(time)-1] > stop - 1p
+  set finished = 1
+end
+if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end
