@@ -30,8 +30,10 @@ cchop chop 0 50f
 cchopb chopb 0 50f
 crefck refck 0 30f
 
-* div 100 ps late
-xgain vdd vss ref late hold up2 upb2 dn2 dnb2 chop2 chopb2 refck2 pfd
+* div 100 ps late, ref from its own source so that each source drives one pfd
+vrefgain refgain_source 0 pulse(0 {vdd} 1n {edge} {edge} {period/2-edge} {period})
+rrefgain refgain_source refgain 50
+xgain vdd vss refgain late hold up2 upb2 dn2 dnb2 chop2 chopb2 refck2 pfd
 cup2 up2 0 50f
 cupb2 upb2 0 50f
 cdn2 dn2 0 50f

@@ -4,10 +4,12 @@ doocp static phase offset from net charge per cycle at zero phase error
 .param period=10n first_settle=6 settle=6 measured=4 calibrated=6
 
 * reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
-* operating point and settles over first_settle cycles, because the release of the PFD moves the
-* common mode. Each later level starts with a ramp cycle and runs settle plus measured cycles.
-* Level 0 adds calibrated cycles with div 20 ps late. measure.spo counts the same cycles, so a
-* change here must be made there too.
+* operating point and settles over first_settle cycles after the release of the PFD. Each later
+* level starts with a ramp cycle and runs settle plus measured cycles. Level 0 adds calibrated
+* cycles with div 20 ps late. measure.spo picks each level by its value and skips the settling
+* cycles. The charge settles within two cycles of a ramp, but the common mode still moved 1.5 to
+* 3.8 mV across the measured cycles after three. The run starts at -0.4 V, because a step from
+* zero to -0.4 V moved it 1.7 to 4.6 mV.
 .param first=1
 .param zero_at={first+first_settle+measured}
 .param late_at={zero_at+1+settle+measured}

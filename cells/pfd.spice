@@ -22,20 +22,24 @@ Xp out vss in vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29
 * tspc flip-flop with d tied high
 * reset discharges the dynamic node, which then stays low for the rest of the clock-high phase.
 * this stops a second pulse when reset ends before the clock falls.
-.subckt pfd_flop vdd vss clk reset qb logic
-Xp1 charge reset vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series precharge, needs only to refill dynamic node in half a period
-Xp2 dynamic clk charge vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as p1
-Xn1 dynamic reset vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fast discharge, in the reset loop
-Xp3 qb dynamic vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores qb in the reset loop, three inverter loads
-Xn2 qb clk evaluate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series pair, fast clock-to-q
-Xn3 evaluate dynamic vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as n2
-Xlogic vdd vss qb logic pfd_inv wn=0.84 wp=1.68 $ drives the reset nand, keeps its miller kick off the output path
+.subckt pfd_flop vdd vss clk reset qb logic s=1
+Xp1 charge reset vdd vdd sky130_fd_pr__pfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*(s+0.29)} ps={2*(s+0.29)} $ series precharge, needs only to refill dynamic node in half a period
+Xp2 dynamic clk charge vdd sky130_fd_pr__pfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*(s+0.29)} ps={2*(s+0.29)} $ same as p1
+Xn1 dynamic reset vss vss sky130_fd_pr__nfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*(s+0.29)} ps={2*(s+0.29)} $ fast discharge, in the reset loop
+Xp3 qb dynamic vdd vdd sky130_fd_pr__pfet_01v8 w={3*s} l=0.15 ad={3*s*0.29} as={3*s*0.29} pd={2*(3*s+0.29)} ps={2*(3*s+0.29)} $ restores qb in the reset loop, three inverter loads
+Xn2 qb clk evaluate vss sky130_fd_pr__nfet_01v8 w={2*s} l=0.15 ad={2*s*0.29} as={2*s*0.29} pd={2*(2*s+0.29)} ps={2*(2*s+0.29)} $ series pair, fast clock-to-q
+Xn3 evaluate dynamic vss vss sky130_fd_pr__nfet_01v8 w={2*s} l=0.15 ad={2*s*0.29} as={2*s*0.29} pd={2*(2*s+0.29)} ps={2*(2*s+0.29)} $ same as n2
+Xlogic vdd vss qb logic pfd_inv wn={0.84*s} wp={1.68*s} $ drives the reset nand, keeps its miller kick off the output path
 .ends
 
 * tspc divide by two, the last stage output fed back as d
-* reset holds the first stage low, so qb falls on the next clock and the first edge after reset
-* always raises qb
+* reset holds the first stage low, the second high and qb low, so the first edge after reset
+* always raises qb. all three are static, because a floating qb let an operating point park
+* chop and chopb both high, with every chopper switch off.
 .subckt pfd_toggle vdd vss clk reset qb
+Xrb vdd vss reset resetb pfd_inv wn=0.42 wp=0.84 $ minimum, static
+Xp5 second resetb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ same as p3, n2 is off in reset
+Xn6 qb reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, p4 is off in reset
 Xp0 feed reset vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ opens the precharge stack in reset, so xn0 does not fight it
 Xn0 first reset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static reset
 Xp1 charge qb feed vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ light first stage, one event a cycle
@@ -53,35 +57,35 @@ Xn5 last second vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 
 * the pass gate stands in for the first inverter of the true path to align the two outputs.
 * keep every stage fast because a slow tail makes the pulse width depend on the time since the
 * last edge, which shows up as a gain error near zero phase.
-.subckt pfd_driver vdd vss inb out outb
-Xt vdd vss inb true1 pfd_inv wn=1.2 wp=2.4 $ light load on the flop output node
-Xa vdd vss true1 true2 pfd_inv wn=2.5 wp=5 $ fanout near two
-Xb vdd vss true2 out pfd_inv wn=4 wp=12 $ 50 fF load, fast rise lifts the crossing above mid-supply
-Xp vdd vss inb comp1 pfd_pass wn=0.6 wp=3.4 $ delay of xt into the same load
-Xc vdd vss comp1 comp2 pfd_inv wn=2.5 wp=5 $ same as xa
-Xd vdd vss comp2 outb pfd_inv wn=4 wp=12 $ same as xb
+.subckt pfd_driver vdd vss inb out outb s=1
+Xt vdd vss inb true1 pfd_inv wn={1.2*s} wp={2.4*s} $ light load on the flop output node
+Xa vdd vss true1 true2 pfd_inv wn={2.5*s} wp={5*s} $ fanout near two
+Xb vdd vss true2 out pfd_inv wn={4*s} wp={12*s} $ 50 fF load, fast rise lifts the crossing above mid-supply
+Xp vdd vss inb comp1 pfd_pass wn={0.6*s} wp={3.4*s} $ delay of xt into the same load
+Xc vdd vss comp1 comp2 pfd_inv wn={2.5*s} wp={5*s} $ same as xa
+Xd vdd vss comp2 outb pfd_inv wn={4*s} wp={12*s} $ same as xb
 .ends
 
 .subckt pfd vdd vss ref div hold up upb dn dnb chop chopb refck
 
 * input inverters, identical for ref and div
-Xrefin vdd vss ref ref_inv pfd_inv wn=2 wp=4 $ 4.8 times minimum area for threshold matching
-Xdivin vdd vss div div_inv pfd_inv wn=2 wp=4 $ same as xrefin
+Xrefin vdd vss ref ref_inv pfd_inv wn=8 wp=16 $ 19 times minimum area, for threshold and delay matching
+Xdivin vdd vss div div_inv pfd_inv wn=8 wp=16 $ same as xrefin
 
 * flip-flop clocks
-Xrefclk vdd vss ref_inv ref_clock pfd_inv wn=1 wp=2 $ drives one flop clock
-Xdivclk vdd vss div_inv div_clock pfd_inv wn=1 wp=2 $ same as xrefclk
+Xrefclk vdd vss ref_inv ref_clock pfd_inv wn=4 wp=8 $ drives one flop clock, four times minimum for delay matching
+Xdivclk vdd vss div_inv div_clock pfd_inv wn=4 wp=8 $ same as xrefclk
 
 * flip-flops and reset
-Xupflop vdd vss ref_clock reset up_qb up_logic pfd_flop
-Xdnflop vdd vss div_clock reset dn_qb dn_logic pfd_flop
-Xboth vdd vss up_logic dn_logic both_b pfd_nand2 wn=0.84 wp=0.84 $ small, its delay is part of the overlap
+Xupflop vdd vss ref_clock reset up_qb up_logic pfd_flop s=4 $ four times the base flop, halves the up and down delay mismatch
+Xdnflop vdd vss div_clock reset dn_qb dn_logic pfd_flop s=4 $ same as xupflop
+Xboth vdd vss up_logic dn_logic both_b pfd_nand2 wn=3.36 wp=3.36 $ its delay is part of the overlap, scaled with the flops
 Xholdb vdd vss hold hold_b pfd_inv wn=0.42 wp=0.84 $ minimum, static input
-Xreset vdd vss both_b hold_b reset pfd_nand2 wn=1.5 wp=1.5 $ drives both flop resets, four gates
+Xreset vdd vss both_b hold_b reset pfd_nand2 wn=6 wp=6 $ drives both flop resets, four gates of the scaled flops
 
 * up and dn outputs
-Xupout vdd vss up_qb up upb pfd_driver
-Xdnout vdd vss dn_qb dn dnb pfd_driver
+Xupout vdd vss up_qb up upb pfd_driver s=2 $ twice the base driver, for delay matching
+Xdnout vdd vss dn_qb dn dnb pfd_driver s=2 $ same as xupout
 
 * branch for the control clock and chopping, isolated from the flop clocks
 Xrefbranch vdd vss ref_inv ref_copy pfd_inv wn=0.42 wp=0.84 $ minimum, keeps branch load off the flop clock

@@ -63,7 +63,7 @@ below. No limit was eased.
    * - R10
      - The overlap pulse cannot stay within 150 to 250 ps, because gate delays spread 1.9 to 2.7 times between ff at 125 C and ss at -40 C.
      - minor
-     - The window is widened to 120 to 400 ps, with tails matched within 1 % at 3 sigma. The measured overlap is 233 ps at tt, 335 ps at ss and -40 C and 189 ps at ff and 125 C, with up and down equal within 0.5 ps.
+     - The window is widened to 120 to 400 ps, with tails matched within 1 % at 3 sigma. The measured overlap is 233 ps at tt, 335 ps at ss and -40 C and 189 ps at ff and 125 C, with up and down equal within 0.5 ps. With the up and down paths four times larger it is 196, 271 and 165 ps, up and down equal to 0.01 ps (review of the scaled PFD below).
      - benches/pfd.sp, run by hand at tt, ss and -40 C, ff and 125 C (not yet a sign-off bench), and the spo row at ss_cold
    * - R11
      - Chopping turns the 3-sigma source mismatch (about 10 uA at 700 uA) into a line at half the reference frequency of about -48 dBc. The reference-spur row does not see it.
@@ -345,3 +345,62 @@ pump, spo, chopper, start-up and idd benches were not run in the review.
      - Judged by the chopper and spo benches, which read -3.8 ps (70 uA) and -5.5 ps (700 uA) at +0.4 V with the tails idle.
      - open, listed
      - chopper_residual, spo
+
+Review of the chopping-toggle reset and the scaled PFD
+------------------------------------------------------
+
+The static reset of the chopping toggle and the larger up and down paths of the PFD were
+reviewed by a reviewer who had no part in them and got the specification, the plan and the
+changed cell. The reviewer ran the PFD bench and a bench of its own (a release with the toggle
+clock high and one with it low, and operating points in hold) at tt, at ss, 1.62 V, -40 C and
+at ff, 1.98 V, 125 C, with the old and the new cell side by side. The 30-sample spo figures and
+the idd, spo and lock benches of the whole macro were not run in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 10 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - status
+     - covered by
+   * - P1
+     - With hold high and the toggle clock low, qb still floated (1.56 V at tt, 0.81 V at ss,
+       -40 C, 1.98 V at ff in a DC solution taken with ref high). Chop and chopb stayed
+       complementary, and the first falling ref edge inside hold set them.
+     - low
+     - A minimum nmos holds qb low while reset is high. The pmos above it is off in reset, so
+       nothing fights.
+     - fixed
+     - spo, lock
+   * - P2
+     - The design notes gave the parked phase backwards (chop is high and chopb low in hold).
+     - low
+     - Corrected.
+     - fixed
+     - reading
+   * - P3
+     - The overlap figures of the first review were stale: 196 ps at tt, 271 ps at ss, -40 C
+       and 165 ps at ff, 125 C with the scaled paths, inside the 120 to 400 ps window.
+     - low
+     - Updated in the first review's table. Up and down overlaps stay equal to 0.01 ps.
+     - fixed
+     - pfd bench
+   * - P4
+     - The PFD bench read a skew of -1.65 ps, because ref drove two PFDs and div one. Each
+       input now loads its source with about 33 fF, against 8 fF before.
+     - low
+     - The gain copy takes ref from its own source. In the chip a source-resistance
+       difference between ref and div costs about 0.033 ps per ohm.
+     - fixed
+     - pfd bench
+   * - P5
+     - The released PFD draws 217 uA at tt against 130 uA before, so the supply current
+       projects to about 4.86 mA against 5 mA, and the PFD alone passes the plan's 0.2 mA
+       line for PFD and logic.
+     - low
+     - None in the cell. The whole run measures supply_current again.
+     - open
+     - supply_current
