@@ -1,7 +1,7 @@
 doocp supply current at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n settle=90 measured=20 stop=2.15u
+.param period=10n settle=30 measured=20 stop=1.55u
 .csparam period={period}
 .csparam settle={settle}
 .csparam measured={measured}
@@ -13,7 +13,7 @@ doocp supply current at zero phase error
 
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge expression.
-.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1
+.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1 itl1=1000
 
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
@@ -42,14 +42,44 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 .save v(xdut.hold) i(vdd) v(vdd) v(vctrlp) v(vctrln)
 
 .control
-* the operating point goes to a pseudo-transient with a 2 us supply ramp when Newton fails,
-* because the default fallback steps the varactor's inner node out of range
-optran 0 0 0 10n 10u 2u
+* Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
+* pseudo-transient alone ends away from DC with net current still in the outputs. The node
+* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
+* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
+* Where either step fails, both are repeated with a 20 us pseudo-transient.
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    optran 0 0 0 10n $schedule 2u
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
 set wr_vecnames
 set wr_singlescale
 tran 20p $&stop 0 1n
 wrdata idd.dat i(vdd) v(vctrlp) v(vctrln) v(xdut.hold)
-if time[length(time)-1] < stop - 1p
+set finished = 0
+if time[length(time)-1] > stop - 1p
+  set finished = 1
+end
+if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end
@@ -57,8 +87,8 @@ end
 let half = v(vdd)[0]/2
 
 * window of whole reference cycles, each from a quarter period ahead of its ref edge. It starts
-* 90 cycles after the release, because the common mode still crept 1.2 mV across a window 40
-* cycles after it, on the slow tail of the integrator.
+* 30 cycles after the release. From a pseudo-transient state the common mode still crept 1.2 mV
+* across a window 40 cycles after it, so the window then started 90 cycles after.
 let release = -1
 meas tran release when v(xdut.hold)=$&half fall=last
 if release < 0
