@@ -57,7 +57,7 @@ xvn2 tank loadn 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 .control
 set wr_vecnames
 set wr_singlescale
-tran 50p 3u uic
+tran 50p 3u 0 200p uic
 if time[length(time)-1] < 3u - 1p
   echo "error: transient stopped early"
   quit 1

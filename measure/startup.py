@@ -28,7 +28,8 @@ def cycles(data, threshold, release):
 
     Each window starts a quarter period ahead of a rising ref edge. The phase error is the div
     edge less the ref edge, so a positive error (div late) must fire an up pulse, which raises
-    Ip - In.
+    Ip - In. The gates are time averages over the window, so that they do not follow the
+    simulator's step, which is dense around the edges.
     """
     time = data["time"]
     reference = edges.rising(time, data["v(ref)"], threshold)
@@ -46,7 +47,7 @@ def cycles(data, threshold, release):
         if not abs(nearest - edge) < period / 4:
             raise MeasureError(f"no div edge within a quarter period of the ref edge at {edge:.4g} s")
         inside = (time >= start) & (time <= stop)
-        gates = [float(np.mean(data[name][inside])) for name in GATES]
+        gates = [edges.integrate(time, data[name], start, stop) / (stop - start) for name in GATES]
         rows.append((start, nearest - edge, edges.integrate(time, differential, start, stop),
                      float(np.max(np.abs(common[inside]))), gates))
     return rows

@@ -53,6 +53,13 @@ def test_regulator_at_a_rail_fails(tmp_path, gate):
         startup.measure(tmp_path)
 
 
+def test_gates_are_time_averages(tmp_path):
+    startup_case.write(tmp_path, gate=0.9, gate_dip=0.4)
+    result = figures(tmp_path)
+    assert result["gate_min_v"] == pytest.approx(0.85, abs=0.002)
+    assert result["gate_max_v"] == pytest.approx(0.85, abs=0.002)
+
+
 def test_never_released_fails(tmp_path):
     startup_case.write(tmp_path, release=3.5e-6, stop=3.0e-6)
     with pytest.raises(MeasureError, match="never released"):

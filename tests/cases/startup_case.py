@@ -7,17 +7,24 @@ VDD = 1.8
 PERIOD = 10e-9
 STEP = 25e-12
 START = 1.9e-6
+DIP = 1e-9
 
 
 def write(folder, icp=700e-6, gain=1.0, release=2.0e-6, settle=2.2e-6, stop=3.0e-6,
-          cm_final=0.0, gate=0.9, lag=1e-9, name="startup.dat", columns=None, garble=False):
+          cm_final=0.0, gate=0.9, lag=1e-9, gate_dip=None, name="startup.dat", columns=None,
+          garble=False):
     """One start-up record: the pump fires +lag and -lag pulses on alternate cycles after release.
 
     The differential pin current carries gain * icp during each pulse, with the sign of the
-    pulse. The common mode sits 100 mV low until settle, then at cm_final.
+    pulse. The common mode sits 100 mV low until settle, then at cm_final. With gate_dip, the
+    gates sit at gate_dip for the first DIP of every cycle, sampled twenty times as densely.
     """
-    time = np.arange(START, stop, STEP)
     edges = np.arange(1.001e-6 + PERIOD / 2, stop, PERIOD)
+    time = np.arange(START, stop, STEP)
+    if gate_dip is not None:
+        dense = [np.arange(edge, edge + DIP, STEP / 20) for edge in edges if edge >= START]
+        time = np.unique(np.concatenate([time] + dense))
+        time = time[time < stop]
     ref = np.zeros_like(time)
     div = np.zeros_like(time)
     differential = np.zeros_like(time)
@@ -38,8 +45,12 @@ def write(folder, icp=700e-6, gain=1.0, release=2.0e-6, settle=2.2e-6, stop=3.0e
         "v(tank)": tank, "v(ref)": ref, "v(div)": div, "v(vctrlp)": vctrlp, "v(vctrln)": vctrln,
         "v(hold)": hold, "i(vmp)": differential / 2, "i(vmn)": -differential / 2,
     }
+    gates = np.full_like(time, gate)
+    if gate_dip is not None:
+        for edge in edges:
+            gates[(time >= edge) & (time < edge + DIP)] = gate_dip
     for gate_name in startup.GATES:
-        values[gate_name] = np.full_like(time, gate)
+        values[gate_name] = gates
     names = startup.COLUMNS if columns is None else columns
     table = np.column_stack([time] + [values[n] for n in names])
     lines = [" ".join(["time"] + names)] + [" ".join(f"{x:.9e}" for x in row) for row in table]
