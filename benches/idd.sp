@@ -13,7 +13,7 @@ doocp supply current at zero phase error
 
 * the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge expression.
-.options rshunt=1e12 gminsteps=0 srcsteps=0 trtol=1
+.options rshunt=1e12 gminsteps=0 srcsteps=0
 
 vdd vdd 0 {vdd}
 vtank tank 0 {vtank}
