@@ -1,7 +1,7 @@
 doocp supply current at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n settle=30 measured=20 stop=1.55u
+.param period=10n settle=90 measured=20 stop=2.15u
 .csparam period={period}
 .csparam settle={settle}
 .csparam measured={measured}
@@ -87,8 +87,8 @@ end
 let half = v(vdd)[0]/2
 
 * window of whole reference cycles, each from a quarter period ahead of its ref edge. It starts
-* 30 cycles after the release. From a pseudo-transient state the common mode still crept 1.2 mV
-* across a window 40 cycles after it, so the window then started 90 cycles after.
+* 90 cycles after the release, because the release itself moves the common mode, which still
+* crept 1.36 mV across a window 30 cycles after it, even from a DC start.
 let release = -1
 meas tran release when v(xdut.hold)=$&half fall=last
 if release < 0
