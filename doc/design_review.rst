@@ -152,7 +152,7 @@ named in the design notes, unless a bench and corner are given.
    * - C2
      - The spo bench pinned the outputs by .ic, so the integrator started off its equilibrium and the measured cycles lay inside a common-mode transient.
      - serious
-     - Every settled bench (spo, pump, idd, cmloop, selstep, chopper, regloop) starts from the circuit's own DC solution with .nodeset and a ramped pseudo-transient fallback. measure.spo prints cm_drift_mv and fails above 1 mV or with an output outside 0.55 to 1.25 V.
+     - Every settled bench (spo, pump, idd, cmloop, selstep, chopper, regloop) starts from the circuit's own DC solution: Newton alone from the nodesets that a pseudo-transient leaves (design notes, operating points). measure.spo prints cm_drift_mv and fails above 1 mV or with an output outside 0.55 to 1.25 V.
      - fixed
      - spo and spo_tank_ends rows; tests/test_spo.py
    * - C3
@@ -324,8 +324,8 @@ pump, spo, chopper, start-up and idd benches were not run in the review.
    * - R4
      - The regloop bench gave no value at ff_hot, 700 uA, -40 C, because its operating point failed.
      - medium
-     - Not fixed. Every operating point of the settled benches is a pseudo-transient state (design notes), and such runs still fail now and then at other cases.
-     - open, listed
+     - Every settled bench now takes its operating point by Newton from the state of a pseudo-transient (design notes). All 18 regloop runs give a margin in the whole run at revision e6f4fe6.
+     - fixed
      - regulator margin rows
    * - R5
      - With en low at ff, 1.98 V, 125 C the flag of the upper comparator floated high, because its current load comes from icm, which is off. The sink push then ran and the core drew 157 uA against 13 uA.

@@ -46,26 +46,26 @@ mode after enable.
 ## Results
 
 Figures on the schematic from the whole sign-off run `signoff run signoff/doocp.toml`
-of revision cfd201a (5455 s of wall time and 686 CPU-minutes on eight cores),
-except where a bench run is named. Every open row stands in `signoff/pending`
-with its reason. Nothing is drawn yet.
+of revision e6f4fe6 (3260 s of wall time and 432 CPU-minutes on eight cores),
+except where a bench run is named. Every settled bench starts from a DC solution.
+Every open row stands in `signoff/pending` with its reason. Nothing is drawn yet.
 
 | row | limit | result | where | status |
 |---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | 18.5 ps at tt, 70 uA (29 of 30 samples), 30.5 to 50.6 ps elsewhere; 27 of 180 runs without a settled operating point, and the others read with the common mode still 25 to 30 mV below vtank and rising | all | open |
-| spo_tank_ends (project row) | within 15 ps | -17.7 to +18.5 ps, 3 of 12 outside at 700 uA | all | open |
-| icp_accuracy | within 10 % | -100 to +44.9 %, from operating points that are not DC solutions | all | open |
-| cm_error | within 25 mV | -90.6 to +87.6 mV, same cause | all | open |
-| cm_phase_margin | at least 55 deg | 87.5 to 105.5 deg, 36 of 36 runs (`signoff sim` of the cmloop bench at revision 3f8b512); the whole run lost one run to its operating point | all | met |
-| startup | at most 10 us | 70 uA reads +42 to +45 % pump charge | all | open |
-| startup_enable_late (project row) | at most 10 us | 70 uA reads +38.8 % pump charge | ss_cold | open |
-| lock_typical | at most 3 us | 1.45 us at +5 %, 1.65 us at -5 % after release | tt | met |
-| lock_corners | at most 3 us | 1.27 to 1.65 us after release | all | met |
-| supply_current | at most 5 mA | 4.77 mA | tt, 700 uA | met |
+| spo | within 15 ps, 3 sigma | +18.9 and -18.6 ps at tt, 70 uA, +21.7 and -21.8 ps at tt, 700 uA, up to 34.5 ps at ss_cold and 44.9 ps at ff_hot; 179 of 180 runs | all | open |
+| spo_tank_ends (project row) | within 15 ps | -19.4 to +19.6 ps, 3 of 12 outside | all | open |
+| icp_accuracy | within 10 % | -0.96 to +4.63 % | all | met |
+| cm_error | within 25 mV | -18.7 to -0.12 mV | all | met |
+| cm_phase_margin | at least 55 deg | 87.5 to 105.5 deg, 36 of 36 runs | all | met |
+| startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +37.9 to +44.2 % pump charge | all | open |
+| startup_enable_late (project row) | at most 10 us | 700 uA settles by 2.55 us; 70 uA reads +37.9 % pump charge | ss_cold | open |
+| lock_typical | at most 3 us | 1.47 us at +5 %, 1.66 us at -5 % after release | tt | met |
+| lock_corners | at most 3 us | 1.28 to 1.66 us after release | all | met |
+| supply_current | at most 5 mA | 4.86 mA | tt, 700 uA | met |
 | select_step (project row) | at most 1 us | 0 us at every corner and setting | all | met |
 | cm_recovery (project row) | at most 1 us | 0.76 to 1.14 us, 3 of 6 above 1 us | all | open |
-| regulator margins (project rows) | at least 55 deg | 63.0 deg or more; 3 of 18 runs without an operating point | all | open |
-| chopper_residual (project row) | within 2 ps, 3 sigma | 6.09 ps at 70 uA, 2.68 ps at 700 uA | tt | open |
+| regulator margins (project rows) | at least 55 deg | 63.4 deg or more, 18 of 18 runs each | all | met |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 6.16 ps at 70 uA, 2.66 ps at 700 uA (9 of 10 samples) | tt | open |
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
