@@ -73,7 +73,7 @@ Xrefin vdd vss ref ref_inv pfd_inv wn=8 wp=16 $ 19 times minimum area, for thres
 Xdivin vdd vss div div_inv pfd_inv wn=8 wp=16 $ same as xrefin
 
 * flip-flop clocks
-Xrefclk vdd vss ref_inv ref_clock pfd_inv wn=4 wp=8 $ drives one flop clock, four times minimum for delay matching
+Xrefclk vdd vss ref_inv ref_clock pfd_inv wn=4 wp=8 $ drives one flop clock, four times the base inverter for delay matching
 Xdivclk vdd vss div_inv div_clock pfd_inv wn=4 wp=8 $ same as xrefclk
 
 * flip-flops and reset
