@@ -1,20 +1,19 @@
 doocp static phase offset from net charge per cycle at zero phase error
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param period=10n first_settle=6 settle=6 measured=4 calibrated=6
+.param period=10n first_settle=4 ramp=2 settle=5 measured=4 calibrated=5
 
 * reference cycle k has its rising ref edge at 1 ns + k periods. The first level starts at the
 * operating point and settles over first_settle cycles after the release of the PFD. Each later
-* level starts with a ramp cycle and runs settle plus measured cycles. Level 0 adds calibrated
+* level starts with ramp cycles and runs settle plus measured cycles. Level 0 adds calibrated
 * cycles with div 20 ps late. measure.spo picks each level by its value and skips the settling
-* cycles. The charge settles within two cycles of a ramp, but the common mode still moved 1.5 to
-* 3.8 mV across the measured cycles after three. The run starts at -0.4 V, because a step from
-* zero to -0.4 V moved it 1.7 to 4.6 mV.
+* cycles. The run starts at -0.4 V, because a step from zero to -0.4 V moved the common mode
+* 1.7 to 4.6 mV.
 .param first=1
 .param zero_at={first+first_settle+measured}
-.param late_at={zero_at+1+settle+measured}
+.param late_at={zero_at+ramp+settle+measured}
 .param high_at={late_at+calibrated}
-.param stop_at={high_at+1+settle+measured}
+.param stop_at={high_at+ramp+settle+measured}
 .param stop={stop_at*period}
 .csparam stop={stop_at*period}
 
@@ -62,10 +61,14 @@ xvp2 tank vctrlp 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
-* differential level -0.4, 0 and +0.4 V, common mode free. Each 2 ns ramp has a cycle of its
-* own and lies between the phase comparison and the chopper edge.
-vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3n} 0
-+ {1n+high_at*period+1n} 0 {1n+high_at*period+3n} 0.4)
+* differential level -0.4, 0 and +0.4 V, common mode free. Each ramp runs from 1 ns after a
+* phase comparison to 4 ns ahead of the ref edge ramp cycles later. A 2 ns ramp threw the
+* common mode 2 to 3 mV, and at ff_hot, 70 uA the charge per cycle still wandered ten cycles
+* later, because the common-mode correction converts to differential current while the outputs
+* stand apart.
+.param ramp_start={1n+1n} ramp_stop={1n+ramp*period-4n}
+vlevel vctrlp vctrln pwl(0 -0.4 {zero_at*period+ramp_start} -0.4 {zero_at*period+ramp_stop} 0
++ {high_at*period+ramp_start} 0 {high_at*period+ramp_stop} 0.4)
 
 .nodeset v(vctrlp)={vtank-0.2} v(vctrln)={vtank+0.2} v(corep)={vtank-0.2} v(coren)={vtank+0.2}
 .nodeset v(xlf.zp)={vtank-0.2} v(xlf.zn)={vtank+0.2}
@@ -75,13 +78,19 @@ vlevel vctrlp vctrln pwl(0 -0.4 {1n+zero_at*period+1n} -0.4 {1n+zero_at*period+3
 .control
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
-* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
-* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
-* Where either step fails, both are repeated with a 20 us pseudo-transient.
+* voltages at the end of a pseudo-transient with the supplies ramped become the nodesets of a
+* copy of this deck (newton.sp), from which Newton alone finds the DC solution. Newton fails
+* from some end states, so where either step fails both are repeated with a longer
+* pseudo-transient.
 set state = 0
-foreach schedule 10u 20u
+foreach schedule 3u 10u 20u
+  if $schedule = 3u
+    set supply_ramp = 1u
+  else
+    set supply_ramp = 2u
+  end
   if $state = 0
-    optran 0 0 0 10n $schedule 2u
+    optran 0 0 0 10n $schedule $supply_ramp
     op
     if v(vdd) > 1
       wrnodev state.ic

@@ -9,11 +9,12 @@ LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
 CALIBRATION_LEVEL = "0"
 CALIBRATION_DELAY = 20e-12
 
-# the bench's settle, measured and calibrated parameters. The first level settles longer in
-# the bench, and every level is measured over its last cycles.
-SETTLING_CYCLES = 6
+# the bench's first_settle, settle, measured and calibrated parameters. Every level is
+# measured over its last cycles.
+FIRST_SETTLING_CYCLES = 4
+SETTLING_CYCLES = 5
 MEASURED_CYCLES = 4
-CALIBRATION_SETTLING_CYCLES = 2
+CALIBRATION_SETTLING_CYCLES = 1
 
 LEVEL_TOLERANCE = 5e-3
 FLAT_TOLERANCE = 1e-3
@@ -109,6 +110,12 @@ def alternating(charges):
     return float(np.mean((charges[1::2] - charges[0::2]) / 2))
 
 
+def pair_change(charges):
+    """Mean charge of the last pair of cycles less that of the first pair."""
+    pairs = np.asarray(charges).reshape(-1, 2).mean(axis=1)
+    return float(pairs[-1] - pairs[0])
+
+
 def common_mode_check(data, span, name):
     """Common-mode change across the span, and the outputs held within their range."""
     time = data["time"]
@@ -142,9 +149,9 @@ def analyse(data):
     groups = runs(cycles(data, threshold))
 
     measured = {}
-    for name, level in LEVELS:
-        measured[name] = window(find_run(groups, level, late=False), SETTLING_CYCLES, MEASURED_CYCLES,
-                                f"{level:+.1f} V")
+    for index, (name, level) in enumerate(LEVELS):
+        skip = FIRST_SETTLING_CYCLES if index == 0 else SETTLING_CYCLES
+        measured[name] = window(find_run(groups, level, late=False), skip, MEASURED_CYCLES, f"{level:+.1f} V")
     calibration_level = dict(LEVELS)[CALIBRATION_LEVEL]
     calibrated = window(find_run(groups, calibration_level, late=True), CALIBRATION_SETTLING_CYCLES,
                         MEASURED_CYCLES, f"{calibration_level:+.1f} V with div late")
@@ -165,6 +172,7 @@ def analyse(data):
     return {
         "offset": {name: float(np.mean(values)) / slope for name, values in charges.items()},
         "ripple": {name: abs(alternating(values)) / slope for name, values in charges.items()},
+        "pair_change": {name: pair_change(values) / slope for name, values in charges.items()},
         "slope": slope,
         "drift": worst(drifts),
     }
@@ -184,6 +192,7 @@ def measure(folder):
         ("ripple_ps", max(result["ripple"].values()) * 1e12),
         ("charge_per_ps_fc", result["slope"] * 1e3),
         ("cm_drift_mv", result["drift"] * 1e3),
+        ("pair_change_ps", worst(result["pair_change"].values()) * 1e12),
         ("spo_ps", worst(offset.values()) * 1e12),
     ]
 

@@ -15,7 +15,8 @@ CASES = Path(__file__).resolve().parent / "cases"
 
 def write(folder, levels=None, **settings):
     generate.write_spo(folder / "spo.dat", levels, settle=spo.SETTLING_CYCLES, measured=spo.MEASURED_CYCLES,
-                       calibrated=spo.CALIBRATION_SETTLING_CYCLES + spo.MEASURED_CYCLES, **settings)
+                       calibrated=spo.CALIBRATION_SETTLING_CYCLES + spo.MEASURED_CYCLES,
+                       first_settle=spo.FIRST_SETTLING_CYCLES, **settings)
 
 
 def figures(folder):
@@ -138,7 +139,8 @@ def test_release_missing_fails(tmp_path):
 
 def test_run_too_short_fails(tmp_path):
     plan, cycles = generate.spo_schedule(spo.SETTLING_CYCLES, spo.MEASURED_CYCLES,
-                                         spo.CALIBRATION_SETTLING_CYCLES + spo.MEASURED_CYCLES)
+                                         spo.CALIBRATION_SETTLING_CYCLES + spo.MEASURED_CYCLES,
+                                         spo.FIRST_SETTLING_CYCLES)
     write(tmp_path, cycles=cycles - 1)
     with pytest.raises(MeasureError, match="cycles at \\+0.4 V, needs"):
         figures(tmp_path)
@@ -183,3 +185,29 @@ def test_command_fails_on_missing_column(tmp_path):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "spo.dat" in result.stderr
+
+
+def test_first_level_too_short_fails(tmp_path):
+    generate.write_spo(tmp_path / "spo.dat", None, settle=spo.SETTLING_CYCLES, measured=spo.MEASURED_CYCLES,
+                       calibrated=spo.CALIBRATION_SETTLING_CYCLES + spo.MEASURED_CYCLES,
+                       first_settle=spo.FIRST_SETTLING_CYCLES - 1)
+    with pytest.raises(MeasureError, match="cycles at -0.4 V, needs"):
+        figures(tmp_path)
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ({"m04": {"trend": 0.35e-15}, "p04": {"trend": -0.14e-15}}, 1.0),
+    ({"m04": {"trend": -0.14e-15}, "p04": {"trend": 0.35e-15}}, 1.0),
+    ({"m04": {"trend": 0.14e-15}, "p04": {"trend": -0.35e-15}}, -1.0),
+])
+def test_pair_change_reads_charge_still_moving(tmp_path, levels, expected):
+    # at 700 uA one ps is 0.7 fC, and a trend of t per cycle moves the pair mean by 2 t. The
+    # calibration level has no trend, since a moving level 0 would move the calibration too.
+    write(tmp_path, levels)
+    result = figures(tmp_path)
+    assert result["pair_change_ps"] == pytest.approx(expected, abs=0.02)
+
+
+def test_pair_change_ignores_steady_chopper_charge(tmp_path):
+    write(tmp_path, {"0": {"chop": 50e-15}, "p04": {"chop": -20e-15}})
+    assert figures(tmp_path)["pair_change_ps"] == pytest.approx(0.0, abs=0.01)

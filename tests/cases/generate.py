@@ -106,35 +106,39 @@ SPO_LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
 SPO_RELEASE = 5.05e-9
 
 
-def spo_schedule(settle=8, measured=4, calibrated=6):
+def spo_schedule(settle=8, measured=4, calibrated=6, first_settle=None, ramp=2):
     """Cycle plan of the spo bench: (first cycle, level name, calibrated) per run of cycles.
 
-    Every level after the first starts with one ramp cycle, which the plan gives as level None.
+    Every level after the first starts with ramp cycles, which the plan gives as level None.
+    The first level settles over first_settle cycles, by default settle.
     """
+    first_settle = settle if first_settle is None else first_settle
     plan = [(1, "m04", False)]
-    cycle = 1 + settle + measured
-    plan += [(cycle, None, False), (cycle + 1, "0", False)]
-    cycle += 1 + settle + measured
+    cycle = 1 + first_settle + measured
+    plan += [(cycle, None, False), (cycle + ramp, "0", False)]
+    cycle += ramp + settle + measured
     plan.append((cycle, "0", True))
     cycle += calibrated
-    plan += [(cycle, None, False), (cycle + 1, "p04", False)]
-    return plan, cycle + 1 + settle + measured
+    plan += [(cycle, None, False), (cycle + ramp, "p04", False)]
+    return plan, cycle + ramp + settle + measured
 
 
-def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6, cycles=None,
-              calibration_delay=20e-12, calibrated_skew=0.0, overlap=250e-12, settle_error=30e-15,
-              hold_falls=True, excursion=None, layout="single"):
+def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6, first_settle=None, ramp=2,
+              cycles=None, calibration_delay=20e-12, calibrated_skew=0.0, overlap=250e-12,
+              settle_error=30e-15, hold_falls=True, excursion=None, layout="single"):
     """One spo run with the pin current Ip - In, as the bench writes it.
 
     levels maps m04, 0 and p04 to their settings: skew (s) widens every up pulse when positive
     and every down pulse when negative, chop (C) is the chopper charge that alternates in sign
-    at every falling ref edge, drift (V) is the common-mode change across the measured cycles.
+    at every falling ref edge, drift (V) is the common-mode change across the measured cycles,
+    trend (C) is a charge that grows by that much with every in-phase cycle of the level.
     calibrated_skew adds to the skew of the calibrated cycles alone. Settling cycles carry
     settle_error each, which the measurement must skip. excursion moves both outputs by that
     many volts for 1 ns in the last measured cycle of level 0.
     """
     levels = levels or {}
-    plan, stop_cycle = spo_schedule(settle, measured, calibrated)
+    plan, stop_cycle = spo_schedule(settle, measured, calibrated, first_settle, ramp)
+    first_settle = settle if first_settle is None else first_settle
     if cycles is not None:
         stop_cycle = cycles
     values = dict(SPO_LEVELS)
@@ -158,11 +162,12 @@ def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6,
             continue
         setting = levels.get(name or "0", {})
         if name is None:
-            following = run_of(cycle + 1)[1]
-            level_times += [edge + 1e-9, edge + 3e-9]
-            level_values += [level_values[-1], values[following]]
+            if first == cycle:
+                following = run_of(cycle + ramp)[1]
+                level_times += [edge + 1e-9, edge + ramp * PERIOD - 4e-9]
+                level_values += [level_values[-1], values[following]]
             extra_starts.append(edge + 1e-9)
-            extra_charges.append(-400e-15)
+            extra_charges.append(-400e-15 / ramp)
             continue
         skew = setting.get("skew", 0.0) + (calibrated_skew if late else 0.0)
         reset = max(edge, div_rises[cycle]) + overlap
@@ -172,8 +177,9 @@ def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6,
         down_widths.append(reset - div_rises[cycle] + max(-skew, 0.0))
         chop = setting.get("chop", 0.0)
         extra_starts.append(edge + PERIOD / 2)
-        extra_charges.append(chop if cycle % 2 else -chop)
-        if not late and cycle - first < settle:
+        trend = 0.0 if late else setting.get("trend", 0.0) * (cycle - first)
+        extra_charges.append((chop if cycle % 2 else -chop) + trend)
+        if not late and cycle - first < (first_settle if first == 1 else settle):
             extra_starts.append(edge + 3e-9)
             extra_charges.append(settle_error)
         slope = setting.get("drift", 0.0) / (measured * PERIOD)
