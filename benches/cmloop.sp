@@ -58,14 +58,14 @@ vpinn pinn 0 {vtank}
 set num_threads=1
 
 * Newton from rough nodesets fails at some corners, mostly in the varactor's inner node, and a
-* pseudo-transient alone ends away from DC. The node voltages at the end of a 10 us
-* pseudo-transient become the nodesets of a copy of this deck (newton.sp), from which Newton
-* alone finds the DC solution. Where either step fails, both are repeated with a 20 us
-* pseudo-transient. Newton swung the outputs by 0.25 mV, inside the voltage tolerance but
-* 0.25 nA in the currents of the 1 Mohm holds, so it runs with an abstol of 1 nA, which matches
-* the 1 mV voltage tolerance. The pseudo-transient keeps the default.
+* pseudo-transient alone ends away from DC. The node voltages at the end of a pseudo-transient
+* become the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC
+* solution. Where either step fails, both are repeated with a longer pseudo-transient. Newton
+* swung the outputs by 0.25 mV, inside the voltage tolerance but 0.25 nA in the currents of the
+* 1 Mohm holds, so it runs with an abstol of 1 nA, which matches the 1 mV voltage tolerance. The
+* pseudo-transient keeps the default.
 set state = 0
-foreach schedule 10u 20u
+foreach schedule 3u 10u 20u
   if $state = 0
     option abstol=1e-12
     optran 0 0 0 10n $schedule 0

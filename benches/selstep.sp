@@ -48,13 +48,19 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 .control
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
-* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
-* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
-* Where either step fails, both are repeated with a 20 us pseudo-transient.
+* voltages at the end of a pseudo-transient become the nodesets of a copy of this deck
+* (newton.sp), from which Newton alone finds the DC solution. The first pseudo-transient runs
+* 3 us with ibias at full. Where either step fails, both are repeated over 10 us and 18 us with
+* ibias ramped over 2 us. The ramp of optran scales the current sources alone, by
+* (1 - cos(pi t/T))/2, and goes on past T, so every schedule ends at an odd multiple of T.
 set state = 0
-foreach schedule 10u 20u
+foreach schedule 3u 10u 18u
   if $state = 0
-    optran 0 0 0 10n $schedule 2u
+    set ramp = 2u
+    if $schedule < 5u
+      set ramp = 0
+    end
+    optran 0 0 0 10n $schedule $ramp
     op
     if v(vdd) > 1
       wrnodev state.ic
