@@ -22,10 +22,10 @@ rupb upbx upb 50
 rdn dnx dn 50
 rdnb dnbx dnb 50
 
-* chopping phases as the pfd makes them, toggled at every falling edge of a 100 MHz ref
-* that rises at 1 ns
-vchop chopx 0 pulse(0 {vdd} 6n 100p 100p 9.9n 20n)
-vchopb chopbx 0 pulse({vdd} 0 6n 100p 100p 9.9n 20n)
+* chopping phases as the pfd makes them at the falling edges of a 100 MHz ref, the first
+* 1 ns after the start
+vchop chopx 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+vchopb chopbx 0 pulse({vdd} 0 1n 100p 100p 9.9n 20n)
 rchop chopx chop 50
 rchopb chopbx chopb 50
 
@@ -53,16 +53,17 @@ vlevel vctrlp vctrln {level}
 .nodeset v(xcore.xout.oa)={0.66+2.3*sag} v(xcore.xout.ob)={0.66+2.3*sag} v(xcore.xout.gr)={0.84+2.6*sag} v(xcore.xout.ox)=1.05 v(xcore.xout.oy)=1.05
 .nodeset v(xcore.vsink)=0.75
 
-.save i(vlevel) v(chop) v(vdd)
+.save i(vlevel) v(chop) v(vctrlp) v(vctrln) v(vdd)
 
 .control
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
-* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
-* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
-* Where either step fails, both are repeated with a 20 us pseudo-transient.
+* voltages at the end of a pseudo-transient become the nodesets of a copy of this deck
+* (newton.sp), from which Newton alone finds the DC solution. Where either step fails, both are
+* repeated with a longer pseudo-transient. The ramp of optran scales the current sources alone,
+* by (1 - cos(pi t/T))/2, and goes on past T, so every schedule ends at an odd multiple of T.
 set state = 0
-foreach schedule 10u 20u
+foreach schedule 6u 10u 18u
   if $state = 0
     optran 0 0 0 10n $schedule 2u
     op
@@ -87,17 +88,17 @@ if $state = 0
 end
 set wr_vecnames
 set wr_singlescale
-* sixteen whole cycles after the first exchange, eight to settle and eight measured
-tran 10p 170n 0 20p
+* six whole cycles after the first exchange, two to settle and four measured
+tran 10p 65n 0 20p
 set finished = 0
-if time[length(time)-1] > 170n - 1p
+if time[length(time)-1] > 65n - 1p
   set finished = 1
 end
 if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end
-wrdata chopper.dat i(vlevel) v(chop)
+wrdata chopper.dat i(vlevel) v(chop) v(vctrlp) v(vctrln)
 quit 0
 .endc
 .end

@@ -1,8 +1,8 @@
 """Chopper residual and ripple from the current of a floating level source.
 
-chopper.dat holds time, i(vlevel) and v(chop). vlevel sits between vctrlp (plus) and vctrln
-with the common mode free, so it carries (Ip - In)/2. The pump current that converts charge
-to time comes from --icp-ua on the command line, else from SIGNOFF_ICP_UA.
+chopper.dat holds time, i(vlevel), v(chop) and the outputs. vlevel sits between vctrlp (plus)
+and vctrln with the common mode free, so it carries (Ip - In)/2. The pump current that converts
+charge to time comes from --icp-ua on the command line, else from SIGNOFF_ICP_UA.
 """
 import argparse
 import os
@@ -12,18 +12,18 @@ from pathlib import Path
 import numpy as np
 
 from measure import edges, wrdata
-from measure.spo import alternating
+from measure.spo import alternating, common_mode_check
 from measure.wrdata import MeasureError
 
 DATA_FILE = "chopper.dat"
-COLUMNS = ["i(vlevel)", "v(chop)"]
-SETTLING_CYCLES = 8
-MEASURED_CYCLES = 8
-SETTLED_TOLERANCE = 0.5e-12
+COLUMNS = ["i(vlevel)", "v(chop)", "v(vctrlp)", "v(vctrln)"]
+SETTLING_CYCLES = 2
+MEASURED_CYCLES = 4
+SETTLED_TOLERANCE = 0.25e-12
 
 
-def cycle_charges(time, current, chop):
-    """Charge per reference cycle, each window starting a quarter period after a chopper edge.
+def cycle_windows(time, chop):
+    """Start of every whole reference cycle, a quarter period after a chopper edge, and the period.
 
     The chopper toggles at every falling ref edge, so its edges of both senses mark the
     cycles, and the window stays clear of both the exchange and the phase comparison.
@@ -39,16 +39,20 @@ def cycle_charges(time, current, chop):
     if np.any(np.abs(np.diff(toggles) - period) > period / 10):
         raise MeasureError("chopper edges are not one reference period apart")
     starts = toggles + period / 4
-    starts = starts[starts + period <= time[-1]]
+    return starts[starts + period <= time[-1]], period
+
+
+def cycle_charges(time, current, starts, period):
     return np.array([edges.integrate(time, current, start, start + period) for start in starts])
 
 
-def analyse(time, current, chop, icp):
-    charges = cycle_charges(time, current, chop)
+def analyse(data, icp):
+    starts, period = cycle_windows(data["time"], data["v(chop)"])
     needed = SETTLING_CYCLES + MEASURED_CYCLES
-    if len(charges) < needed:
-        raise MeasureError(f"{len(charges)} whole cycles, needs {needed}")
-    measured = charges[-MEASURED_CYCLES:]
+    if len(starts) < needed:
+        raise MeasureError(f"{len(starts)} whole cycles, needs {needed}")
+    starts = starts[-MEASURED_CYCLES:]
+    measured = cycle_charges(data["time"], data["i(vlevel)"], starts, period)
 
     # the floating source carries half of Ip - In
     to_time = 2 / icp
@@ -57,9 +61,11 @@ def analyse(time, current, chop, icp):
     if abs(change) > SETTLED_TOLERANCE:
         raise MeasureError(f"not settled: the net charge per cycle moves {change * 1e12:.3g} ps "
                            "across the measured cycles")
+    drift = common_mode_check(data, [{"start": starts[0], "stop": starts[-1] + period}], "the measured cycles")
     return {
         "residual": float(np.mean(measured)) * to_time,
         "ripple": abs(alternating(measured)) * to_time,
+        "drift": drift,
     }
 
 
@@ -81,12 +87,13 @@ def pump_current(argument):
 def measure(folder, icp):
     data = wrdata.read(folder / DATA_FILE, COLUMNS)
     try:
-        result = analyse(data["time"], data["i(vlevel)"], data["v(chop)"], icp)
+        result = analyse(data, icp)
     except MeasureError as error:
         raise MeasureError(f"{DATA_FILE}: {error}") from None
     return [
         ("chop_residual_ps", result["residual"] * 1e12),
         ("chop_ripple_ps", result["ripple"] * 1e12),
+        ("cm_drift_mv", result["drift"] * 1e3),
     ]
 
 

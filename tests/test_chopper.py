@@ -38,15 +38,42 @@ def test_exchange_spikes_cancel_in_pairs(tmp_path):
 
 
 def test_drifting_run_fails(tmp_path):
-    generate.write_chopper(tmp_path / "chopper.dat", residual=1e-12, drift=0.2e-12)
+    # the halves of the measured cycles lie two cycles apart
+    generate.write_chopper(tmp_path / "chopper.dat", residual=1e-12, drift=0.15e-12)
     with pytest.raises(MeasureError, match="not settled"):
         figures(tmp_path)
 
 
-def test_short_run_fails(tmp_path):
-    generate.write_chopper(tmp_path / "chopper.dat", cycles=14)
-    with pytest.raises(MeasureError, match="whole cycles, needs 16"):
+def test_common_mode_drift_is_reported(tmp_path):
+    # four cycles of 10 ns at -5 V/ms
+    generate.write_chopper(tmp_path / "chopper.dat", residual=1e-12, common_slope=-5e3)
+    result = figures(tmp_path)
+    assert result["cm_drift_mv"] == pytest.approx(-0.2, abs=0.001)
+    assert result["chop_residual_ps"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_moving_common_mode_fails(tmp_path):
+    generate.write_chopper(tmp_path / "chopper.dat", residual=1e-12, common_slope=3e4)
+    with pytest.raises(MeasureError, match="common mode moves 1.2 mV"):
         figures(tmp_path)
+
+
+def test_output_outside_its_range_fails(tmp_path):
+    generate.write_chopper(tmp_path / "chopper.dat", common=0.8, level=0.6)
+    with pytest.raises(MeasureError, match="v\\(vctrln\\) spans 0.500"):
+        figures(tmp_path)
+
+
+def test_short_run_fails(tmp_path):
+    generate.write_chopper(tmp_path / "chopper.dat", cycles=6)
+    with pytest.raises(MeasureError, match="5 whole cycles, needs 6"):
+        figures(tmp_path)
+
+
+def test_two_settling_cycles_are_left_out(tmp_path):
+    # six whole windows, of which the last four are measured, at 0.05 ps more per cycle
+    generate.write_chopper(tmp_path / "chopper.dat", cycles=7, residual=2e-12, drift=0.05e-12)
+    assert figures(tmp_path)["chop_residual_ps"] == pytest.approx(2.0 + 0.05 * 3.5, abs=0.01)
 
 
 def test_parked_chopper_fails(tmp_path):
@@ -110,4 +137,4 @@ def test_command_fails_on_missing_column(tmp_path):
     path.write_text("\n".join(line.rsplit(maxsplit=1)[0] for line in path.read_text().splitlines()) + "\n")
     result = run_module(tmp_path, "--icp-ua", "700")
     assert result.returncode != 0
-    assert "chopper.dat: 2 columns" in result.stderr
+    assert "chopper.dat: 4 columns, expected 4 vectors" in result.stderr

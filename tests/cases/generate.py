@@ -230,23 +230,24 @@ def write_recover(path, start=0.0, tank=0.9, tau=0.2e-6, ring=0.0, stop=3e-6, di
 
 # chopper runs
 
-CHOPPER_NAMES = ["i(vlevel)", "v(chop)"]
+CHOPPER_NAMES = ["i(vlevel)", "v(chop)", "v(vctrlp)", "v(vctrln)"]
 
 
 def write_chopper(path, icp=700e-6, residual=0.0, ripple=0.0, exchange=0.0, cycles=24, drift=0.0,
-                  toggle=True, layout="single"):
-    """Floating-source current of a chopped pump, which carries (Ip - In)/2.
+                  toggle=True, common=0.9, common_slope=0.0, level=0.0, layout="single"):
+    """Floating-source current of a chopped pump, which carries (Ip - In)/2, and its outputs.
 
     residual and ripple are in seconds of pump current: every cycle carries icp/2 * residual,
     and alternate cycles add and take icp/2 * ripple. drift (s per cycle) makes the residual
     grow through the run. Each chopper edge adds a spike of exchange (C) in alternating sign.
+    The outputs sit level apart about a common mode that moves by common_slope (V/s).
     """
     edges_at = 6e-9 + np.arange(cycles + 1) * PERIOD
     levels = np.where(np.arange(cycles + 1) % 2 == 0, 0.0, VDD) if toggle else np.zeros(cycles + 1)
     times, values = [0.0], [VDD if toggle else 0.0]
-    for edge, level in zip(edges_at, levels):
+    for edge, high in zip(edges_at, levels):
         times += [edge - EDGE / 2, edge + EDGE / 2]
-        values += [values[-1], level]
+        values += [values[-1], high]
     chop = (np.array(times), np.array(values))
 
     starts, charges = [], []
@@ -255,8 +256,11 @@ def write_chopper(path, icp=700e-6, residual=0.0, ripple=0.0, exchange=0.0, cycl
         starts += [edge + 0.2e-9, edge + 4e-9]
         charges += [sign * exchange, icp / 2 * (residual + drift * index + sign * ripple)]
     current = pwl_pulse_train(starts, np.full(len(starts), 0.5e-9), np.array(charges) / 0.52e-9)
-    time, (current_i, chop_v) = sample([current, chop], edges_at[-1] + 1e-9)
-    write_wrdata(path, time, [current_i, chop_v], CHOPPER_NAMES, layout)
+    stop = edges_at[-1] + 1e-9
+    time, (current_i, chop_v) = sample([current, chop], stop)
+    middle = common + common_slope * time
+    columns = [current_i, chop_v, middle + level / 2, middle - level / 2]
+    write_wrdata(path, time, columns, CHOPPER_NAMES, layout)
 
 
 if __name__ == "__main__":
