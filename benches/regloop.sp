@@ -32,8 +32,14 @@ rup upx up 50
 rupb upbx upb 50
 rdn dnx dn 50
 rdnb dnbx dnb 50
-rchop chopx chop 50
-rchopb chopbx chopb 50
+rchop chopy chop 50
+rchopb chopby chopb 50
+
+* zero at every operating point, a change of chopping phase in the transient between them. The
+* phase sources stay constant, because a piecewise-linear source in their place made the
+* pseudo-transient fail at ff_hot, 700 uA, -40 C.
+vturn chopx chopy pwl(0 0 10n 0)
+vturnb chopbx chopby pwl(0 0 10n 0)
 
 * core blocks
 xbias vdd vss ibias en s0 s1 bgood vbn vbnc vbp vrefp vrefn vbrp icm bias
@@ -95,11 +101,14 @@ vlevel vctrlp vctrln {level}
 set num_threads=1
 
 * Newton from these nodesets fails at some corners, mostly in the varactor's inner node, and a
-* pseudo-transient alone ends away from DC. The node voltages at the end of a 10 us
-* pseudo-transient, with the supplies ramped over 2 us, become the nodesets of a copy of this
-* deck (newton.sp), from which Newton alone finds the DC solution. Every ac sweep then solves
-* its own operating point from those nodesets. Where either step fails, both are repeated
-* with a 20 us pseudo-transient.
+* pseudo-transient alone ends away from DC. The node voltages at the end of a pseudo-transient
+* become the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC
+* solution. Where either step fails, both are repeated with a longer pseudo-transient. The ramp
+* of optran scales the current sources alone, by (1 - cos(pi t/T))/2, and goes on past T, so
+* every schedule ends at an odd multiple of T with ibias at full. The second phase starts from
+* a 100 ns transient out of the first phase's DC solution, in which the chopper changes over.
+* Every ac sweep solves its own operating point from the nodesets of its phase.
+
 * worst margin of each kind, kept in a plot of its own
 setplot new
 set results = $curplot
@@ -109,29 +118,46 @@ let pm_dump_deg = 1000
 let crossover_p_mhz = 0
 let crossover_n_mhz = 0
 let crossover_dump_mhz = 0
+shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
 
 foreach chopping 1 2
-  alterparam phase=$chopping
-  reset
   set state = 0
-  foreach schedule 10u 20u
-    if $state = 0
-      optran 0 0 0 10n $schedule 2u
-      op
-      if v(vdd) > 1
-        wrnodev state.ic
-        shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
-        shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
-        destroy $curplot
-        remcirc
-        source newton.sp
-        alterparam phase=$chopping
-        reset
-        optran 1 0 0 0 10u 0
+  if $chopping = 1
+    foreach schedule 6u 10u 18u
+      if $state = 0
+        optran 0 0 0 10n $schedule 2u
         op
         if v(vdd) > 1
-          set state = 1
+          let supply = v(vdd)
+          set supply_value = "$&supply"
+          wrnodev state.ic
+          shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+          destroy $curplot
+          remcirc
+          source newton.sp
+          optran 1 0 0 0 10u 0
+          op
+          if v(vdd) > 1
+            set state = 1
+          end
         end
+      end
+    end
+  else
+    alter @vturn[pwl] = [ 0 0 10n 0 11n $supply_value ]
+    alter @vturnb[pwl] = [ 0 0 10n 0 11n -$supply_value ]
+    tran 1n 100n 0 2n
+    if time[length(time)-1] > 100n - 1p
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      echo ".param phase=2" >> state.inc
+      destroy $curplot
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
       end
     end
   end
