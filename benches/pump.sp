@@ -1,7 +1,7 @@
 doocp pump current, common mode and output resistance over the swing
 
 .param vdd=1.8 vtank=0.9 icp_ua=700
-.param up_from=0 up_to=0 down_from=0 down_to=0 level_from=0 level_to=0
+.param up=0 down=0 level=0
 
 .include cells/core.spice
 
@@ -21,12 +21,12 @@ vs1 s1 0 {(icp_ua>=350) ? vdd : 0}
 vicp icp 0 {icp_ua}
 ricp icp 0 1meg
 
-* pump held, chopper parked. Each control ramps from its last value, so that a short transient
-* carries the circuit from one operating point to the next.
-vup upx 0 pwl(0 {up_from*vdd} 10n {up_from*vdd} 30n {up_to*vdd})
-vupb upbx 0 pwl(0 {(1-up_from)*vdd} 10n {(1-up_from)*vdd} 30n {(1-up_to)*vdd})
-vdn dnx 0 pwl(0 {down_from*vdd} 10n {down_from*vdd} 30n {down_to*vdd})
-vdnb dnbx 0 pwl(0 {(1-down_from)*vdd} 10n {(1-down_from)*vdd} 30n {(1-down_to)*vdd})
+* pump held, chopper parked. The control sources are piecewise linear, so that a transient
+* can ramp each of them from one point to the next.
+vup upx 0 pwl(0 {up*vdd} 10n {up*vdd} 30n {up*vdd})
+vupb upbx 0 pwl(0 {(1-up)*vdd} 10n {(1-up)*vdd} 30n {(1-up)*vdd})
+vdn dnx 0 pwl(0 {down*vdd} 10n {down*vdd} 30n {down*vdd})
+vdnb dnbx 0 pwl(0 {(1-down)*vdd} 10n {(1-down)*vdd} 30n {(1-down)*vdd})
 vch chopx 0 {vdd}
 vchb chopbx 0 0
 rup upx up 50
@@ -49,24 +49,29 @@ xvn1 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * differential hold, common mode free
-vlevel vctrlp vctrln pwl(0 {level_from} 10n {level_from} 60n {level_to}) ac 1
+vlevel vctrlp vctrln pwl(0 {level} 10n {level} 60n {level}) ac 1
 
 .nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(corep)={vtank} v(coren)={vtank}
 .nodeset v(xlf.zp)={vtank} v(xlf.zn)={vtank}
 
 .control
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
-* pseudo-transient alone ends away from DC with net current still in the outputs. So the
-* first operating point starts from a 10 us pseudo-transient with the supplies ramped over
-* 2 us (20 us where either step fails), and every later one from a 250 ns transient out of the
-* last operating point to the new controls. The node voltages at the end of either
-* become the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC
-* solution.
+* pseudo-transient alone ends away from DC with net current still in the outputs. The first
+* point therefore starts from a pseudo-transient, and every later point from a 250 ns
+* transient out of the last one in which the changed control ramps to its new value. Newton
+* alone then finds the DC solution from the node voltages at the end of either.
+*
+* The first node voltages become parameters (values.inc) and nodesets that name them
+* (nodes.inc) of a copy of this deck without its control section (newton.sp). Every later set
+* is written as alterparam lines (walk.script) and applied by a reset, which takes a third of
+* the time of sourcing the copy again. ngspice reads =, { and } in a shell line itself, so sed
+* writes them as hex escapes.
 setplot new
 set results = $curplot
 let difference = vector(9)
 let common = vector(9)
 let conductance = vector(3)
+shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include values.inc\\n.include nodes.inc/" -e "w newton.sp" run.sp
 
 * idle at 0, -0.4 and +0.4 V, up held at +0.4, 0 and -0.4 V, down held at -0.4, 0 and +0.4 V.
 * One control changes from each point to the next. The first point is at zero level, because
@@ -87,24 +92,26 @@ foreach point 0 1 2 3 4 5 6 7 8
   set level = "$&value"
 
   if $point = 0
-    alterparam level_from=$level
-    alterparam level_to=$level
-    reset
+    * The ramp of optran scales the current sources alone, by (1 - cos(pi t/T))/2, and goes on
+    * past T, so every schedule ends at an odd multiple of T with ibias at full. The first one
+    * runs at reltol 1e-3 and costs a third or less of the 10 us one at 1e-4.
     set state = 0
-    foreach schedule 10u 20u
+    foreach schedule 6u 10u 18u
       if $state = 0
+        if $schedule < 8u
+          option reltol=1e-3
+        else
+          option reltol=1e-4
+        end
         optran 0 0 0 10n $schedule 2u
         op
         if v(vdd) > 1
           wrnodev state.ic
-          shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
-          shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+          shell sed -n -e "/^[.]ic/=" -e "/^[.]ic/p" state.ic | sed -n -e "N;s/\\n/ /" -e "s/ [.]ic v[(][^)]*[)] [=] /\\x3d/" -e "s/^/.param ns_/" -e "w values.inc"
+          shell sed -n -e "/^[.]ic/p" -e "/^[.]ic/=" state.ic | sed -n -e "N;s/\\n/ /" -e "s/^[.]ic /.nodeset /" -e "s/ [=] [^ ]* / \\x3d \\x7bns_/" -e "s/$/\\x7d/" -e "w nodes.inc"
           destroy $curplot
           remcirc
           source newton.sp
-          alterparam level_from=$level
-          alterparam level_to=$level
-          reset
           optran 1 0 0 0 10u 0
           op
           if v(vdd) > 1
@@ -114,14 +121,20 @@ foreach point 0 1 2 3 4 5 6 7 8
       end
     end
   else
-    alterparam up_from=$last_up
-    alterparam up_to=$up
-    alterparam down_from=$last_down
-    alterparam down_to=$down
-    alterparam level_from=$last_level
-    alterparam level_to=$level
-    reset
-    optran 1 0 0 0 10u 0
+    * controls ramp from the last point, up and down over 20 ns, the level over 50 ns
+    let first = $last_up*supply
+    let next = $up*supply
+    alter @vup[pwl] = [ 0 $&first 10n $&first 30n $&next ]
+    let first = supply - first
+    let next = supply - next
+    alter @vupb[pwl] = [ 0 $&first 10n $&first 30n $&next ]
+    let first = $last_down*supply
+    let next = $down*supply
+    alter @vdn[pwl] = [ 0 $&first 10n $&first 30n $&next ]
+    let first = supply - first
+    let next = supply - next
+    alter @vdnb[pwl] = [ 0 $&first 10n $&first 30n $&next ]
+    alter @vlevel[pwl] = [ 0 $last_level 10n $last_level 60n $level ]
     tran 1n 250n 0 2n
     set finished = 0
     if time[length(time)-1] > 250n - 1p
@@ -132,16 +145,12 @@ foreach point 0 1 2 3 4 5 6 7 8
       quit 1
     end
     wrnodev state.ic
-    shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+    shell sed -n -e "1s/.*/*ng_script/p" -e "/^[.]ic/=" -e "/^[.]ic/p" state.ic | sed -n -e "1p" -e "1d" -e "N;s/\\n/ /" -e "s/ [.]ic v[(][^)]*[)] [=] /\\x3d/" -e "s/^/alterparam ns_/" -e "p" | sed -n -e "w walk.script"
     destroy $curplot
-    remcirc
-    source newton.sp
-    alterparam up_from=$up
-    alterparam up_to=$up
-    alterparam down_from=$down
-    alterparam down_to=$down
-    alterparam level_from=$level
-    alterparam level_to=$level
+    source walk.script
+    alterparam up=$up
+    alterparam down=$down
+    alterparam level=$level
     reset
     optran 1 0 0 0 10u 0
     op
@@ -185,6 +194,7 @@ foreach point 0 1 2 3 4 5 6 7 8
   let difference[index] = {$operating}.i(vpinp) - {$operating}.i(vpinn)
   let common[index] = 1000*(({$operating}.v(vctrlp) + {$operating}.v(vctrln))/2 - {$operating}.v(tank))
   let icp = {$operating}.icp
+  let supply = {$operating}.v(vdd)
   destroy $operating
   set last_up = $up
   set last_down = $down
