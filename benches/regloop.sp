@@ -101,13 +101,19 @@ vlevel vctrlp vctrln {level}
 set num_threads=1
 
 * Newton from these nodesets fails at some corners, mostly in the varactor's inner node, and a
-* pseudo-transient alone ends away from DC. The node voltages at the end of a pseudo-transient
-* become the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC
-* solution. Where either step fails, both are repeated with a longer pseudo-transient. The ramp
-* of optran scales the current sources alone, by (1 - cos(pi t/T))/2, and goes on past T, so
-* every schedule ends at an odd multiple of T with ibias at full. The second phase starts from
-* a 100 ns transient out of the first phase's DC solution, in which the chopper changes over.
-* Every ac sweep solves its own operating point from the nodesets of its phase.
+* pseudo-transient alone ends away from DC. The first phase starts from a 3 us pseudo-transient
+* with ibias at full, and the second from a 100 ns transient out of the first phase's DC
+* solution, in which the chopper changes over. Newton alone then finds the DC solution from
+* the node voltages at the end of either. Where the first step fails, it is repeated over 10 us
+* and 18 us with ibias ramped over 2 us. The ramp of optran scales the current sources alone,
+* by (1 - cos(pi t/T))/2, and goes on past T, so every ramped schedule ends at an odd multiple
+* of T. Every ac sweep solves its own operating point from the nodesets of its phase.
+*
+* The first node voltages become parameters (values.inc) and nodesets that name them
+* (nodes.inc) of a copy of this deck without its control section (newton.sp). The second set
+* is written as alterparam lines (walk.script) and applied by a reset, which takes a third of
+* the time of sourcing the copy again. ngspice reads =, { and } in a shell line itself, so sed
+* writes them as hex escapes.
 
 * worst margin of each kind, kept in a plot of its own
 setplot new
@@ -118,20 +124,25 @@ let pm_dump_deg = 1000
 let crossover_p_mhz = 0
 let crossover_n_mhz = 0
 let crossover_dump_mhz = 0
-shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" run.sp
+shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include values.inc\\n.include nodes.inc/" -e "w newton.sp" run.sp
 
 foreach chopping 1 2
   set state = 0
   if $chopping = 1
-    foreach schedule 6u 10u 18u
+    foreach schedule 3u 10u 18u
       if $state = 0
-        optran 0 0 0 10n $schedule 2u
+        set ramp = 2u
+        if $schedule < 5u
+          set ramp = 0
+        end
+        optran 0 0 0 10n $schedule $ramp
         op
         if v(vdd) > 1
           let supply = v(vdd)
           set supply_value = "$&supply"
           wrnodev state.ic
-          shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+          shell sed -n -e "/^[.]ic/=" -e "/^[.]ic/p" state.ic | sed -n -e "N;s/\\n/ /" -e "s/ [.]ic v[(][^)]*[)] [=] /\\x3d/" -e "s/^/.param ns_/" -e "w values.inc"
+          shell sed -n -e "/^[.]ic/p" -e "/^[.]ic/=" state.ic | sed -n -e "N;s/\\n/ /" -e "s/^[.]ic /.nodeset /" -e "s/ [=] [^ ]* / \\x3d \\x7bns_/" -e "s/$/\\x7d/" -e "w nodes.inc"
           destroy $curplot
           remcirc
           source newton.sp
@@ -149,11 +160,11 @@ foreach chopping 1 2
     tran 1n 100n 0 2n
     if time[length(time)-1] > 100n - 1p
       wrnodev state.ic
-      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
-      echo ".param phase=2" >> state.inc
+      shell sed -n -e "1s/.*/*ng_script/p" -e "/^[.]ic/=" -e "/^[.]ic/p" state.ic | sed -n -e "1p" -e "1d" -e "N;s/\\n/ /" -e "s/ [.]ic v[(][^)]*[)] [=] /\\x3d/" -e "s/^/alterparam ns_/" -e "p" | sed -n -e "w walk.script"
       destroy $curplot
-      remcirc
-      source newton.sp
+      source walk.script
+      alterparam phase=2
+      reset
       optran 1 0 0 0 10u 0
       op
       if v(vdd) > 1

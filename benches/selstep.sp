@@ -50,11 +50,11 @@ xvn2 tank vctrln 0 sky130_fd_pr__cap_var_lvt w=10 l=1
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
 * voltages at the end of a pseudo-transient become the nodesets of a copy of this deck
 * (newton.sp), from which Newton alone finds the DC solution. The first pseudo-transient runs
-* 3 us with ibias at full. Where either step fails, both are repeated over 10 us and 18 us with
+* 2 us with ibias at full. Where either step fails, both are repeated over 10 us and 18 us with
 * ibias ramped over 2 us. The ramp of optran scales the current sources alone, by
 * (1 - cos(pi t/T))/2, and goes on past T, so every schedule ends at an odd multiple of T.
 set state = 0
-foreach schedule 3u 10u 18u
+foreach schedule 2u 10u 18u
   if $state = 0
     set ramp = 2u
     if $schedule < 5u
