@@ -90,12 +90,13 @@ remcirc
 * operating point
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
-* voltages at the end of a 10 us pseudo-transient, with the supplies ramped over 2 us, become
-* the nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
+* voltages at the end of a 10 us pseudo-transient, with ibias ramped over 2 us, become the
+* nodesets of a copy of this deck (newton.sp), from which Newton alone finds the DC solution.
 * The logic's nodesets replace those of the pseudo-transient, so the PFD is released at the
-* first ref edge. Where either step fails, both are repeated with a 20 us pseudo-transient.
+* first ref edge. Where either step fails, both are repeated with an 18 us pseudo-transient,
+* because the ramp keeps swinging after 2 us and leaves ibias at full only at odd multiples.
 set state = 0
-foreach schedule 10u 20u
+foreach schedule 10u 18u
   if $state = 0
     optran 0 0 0 10n $schedule 2u
     op

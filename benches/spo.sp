@@ -78,19 +78,20 @@ vlevel vctrlp vctrln pwl(0 -0.4 {zero_at*period+ramp_start} -0.4 {zero_at*period
 .control
 * Newton from rough nodesets fails here, mostly in the varactor's inner node, and a
 * pseudo-transient alone ends away from DC with net current still in the outputs. The node
-* voltages at the end of a pseudo-transient with the supplies ramped become the nodesets of a
-* copy of this deck (newton.sp), from which Newton alone finds the DC solution. Newton fails
-* from some end states, so where either step fails both are repeated with a longer
-* pseudo-transient.
+* voltages at the end of a pseudo-transient become the nodesets of a copy of this deck
+* (newton.sp), from which Newton alone finds the DC solution. Where either step fails, both are
+* repeated with a longer pseudo-transient. The ramp of optran scales ibias by
+* (1 - cos(pi t/T))/2 and keeps swinging after T, so every schedule ends at an odd multiple of
+* its ramp, where ibias is at full.
 set state = 0
-foreach schedule 3u 10u 20u
+foreach schedule 3u 10u 18u
   if $schedule = 3u
-    set supply_ramp = 1u
+    set bias_ramp = 1u
   else
-    set supply_ramp = 2u
+    set bias_ramp = 2u
   end
   if $state = 0
-    optran 0 0 0 10n $schedule $supply_ramp
+    optran 0 0 0 10n $schedule $bias_ramp
     op
     if v(vdd) > 1
       wrnodev state.ic
