@@ -29,15 +29,28 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect metal4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
 proc device {name type w l nf} {
     global device_count
     incr device_count
     set p [sky130::sky130_fd_pr__${type}_defaults]
     dict set p w $w
     dict set p l $l
-    dict set p nf $nf
-    dict set p botc 0
-    dict set p viagl 100
+    if {[string match *fet* $type]} {
+        dict set p nf $nf
+        dict set p botc 0
+    }
+    # contacts on the left side of each guard ring only, so that abutted rings of
+    # unequal height never stack two rows of tap contacts out of step
+    if {![string match cap* $type]} {
+        dict set p viagl 100
+        dict set p grc 0
+    }
     box values [um [expr {$device_count * 30}]] 500um [um [expr {$device_count * 30}]] 500um
     magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
     return [instance list abutment $name]
@@ -53,6 +66,8 @@ proc place {name x y} {
 }
 
 # rows, top to bottom, of {name type w l nf gate {source/drain nets} body}
+# tails in half units (w=10, nf=2): seven units a side cannot share one centroid in
+# one or two rows, fourteen halves a side in ABBA/BAAB rows can
 set dummy_tail {nfet_01v8 5 2 2 vss {vss vss vss} vss}
 set rows {}
 set r 0
@@ -76,7 +91,8 @@ lappend rows [list \
     {cd nfet_01v8 10 0.5 4 vbnc {td sd td sd td} vss} \
     {dc1 nfet_01v8 10 0.5 1 vss {vss vss} vss}]
 
-# each steering pair in four single fingers, ABBABAAB so both halves share a centroid
+# each switch as four single fingers, because several fingers at l=0.15 put gate
+# contacts at both ends; ABBABAAB gives both halves of a pair one centroid
 set row [list {ds0 nfet_01v8 5 0.15 1 vss {vss vss} vss}]
 foreach {a b} {su sub sd sdb} {
     set i 0
@@ -105,9 +121,10 @@ set unused_pads {vdd}
 set east_row 3
 set pitch 0.6
 set device_count 0
+# the east pads take three tracks of one channel, spaced for 2 um pads
 set wide_pitch 2.6
 
-# generate every device at the origin
+# generate every device in a staging area, placed later
 foreach row $rows {
     foreach d $row {
         lassign $d name type w l nf
@@ -129,7 +146,8 @@ foreach row $rows {
         lassign $d name type w l nf gate sd body
         if {$name eq "gap"} continue
         lappend chan_nets(g$r) $gate
-        lappend chan_nets(s$r) {*}$sd $body
+        lappend chan_nets(s$r) {*}$sd
+        if {$body ne "none"} {lappend chan_nets(s$r) $body}
     }
     set chan_nets(g$r) [lsort -unique $chan_nets(g$r)]
     set chan_nets(s$r) [lsort -unique $chan_nets(s$r)]
@@ -179,15 +197,17 @@ foreach ch $channels {
         set r [string range $ch 1 end]
         set row [lindex $rows $r]
         set h 0
+        set margin 1.0
         foreach d $row {
-            set name [lindex $d 0]
+            lassign $d name type
             if {$name ne "gap" && $height($name) > $h} {set h $height($name)}
+            if {[string match cap* $type]} {set margin 3.5}
         }
-        set top [expr {$y - 1.0}]
+        set top [expr {$y - $margin}]
         set bottom [expr {$top - $h}]
         set row_bottom($r) $bottom
         lappend bands [list $bottom $top]
-        set y [expr {$bottom - 1.0}]
+        set y [expr {$bottom - $margin}]
     } else {
         set y [expr {$y - 1.2}]
     }
@@ -239,6 +259,29 @@ foreach row $rows {
         lassign [instance list abutment $name] ax1 ay1 ax2 ay2
         set cx [expr {($ax1 + $ax2) / 2.0}]
         set cy [expr {($ay1 + $ay2) / 2.0}]
+        if {[string match res* $type]} {
+            stub g$r $gate $cx [expr {$ay2 - 1.65}]
+            stub s$r [lindex $sd 0] $cx [expr {$ay1 + 1.65}]
+            stub s$r $body $ax1 $cy
+            continue
+        }
+
+        # a capacitor's plates come down through via stacks just outside the plate
+        if {[string match cap* $type]} {
+            set px [expr {$ax1 + 0.2 + $w / 2.0}]
+            set yt [expr {$cy + $l / 2.0 + 2.0}]
+            set yb [expr {$cy - $l / 2.0 - 0.7}]
+            rect metal4 [expr {$px - 0.5}] [expr {$cy + $l / 2.0 - 1.0}] [expr {$px + 0.5}] [expr {$yt + 0.25}]
+            via3 $px $yt
+            via2 $px $yt
+            via1 $px $yt
+            stub g$r $gate $px $yt
+            rect metal3 [expr {$px - 0.5}] [expr {$yb - 0.25}] [expr {$px + 0.5}] [expr {$cy - $l / 2.0}]
+            via2 $px $yb
+            via1 $px $yb
+            stub s$r [lindex $sd 0] $px $yb
+            continue
+        }
         if {[string match pfet* $type]} {
             set dy [expr {$cy - 0.18}]
             set gy [expr {$cy + $w / 2.0 + 0.14}]
@@ -270,7 +313,6 @@ foreach n $east_pads {
 }
 
 # west pads land on their spines inside row bands, where no track crosses
-set y_west {}
 set band_index 0
 set y_next [lindex $bands 0 1]
 foreach n $west_pads {
@@ -333,7 +375,7 @@ foreach n $north_pads {
     set x [expr {$x + $half}]
     if {[info exists track_y(top,$n)]} {
         set y $track_y(top,$n)
-        via2 $x $y
+        foreach dx [expr {$half > 1 ? {-1.2 0 1.2} : {-0.5 0.5}}] {via2 [expr {$x + $dx}] $y}
         rect metal2 $spine_x($n) [expr {$y - 0.16}] $x [expr {$y + 0.16}]
         set y [expr {$y - 0.35}]
     } else {
@@ -347,20 +389,17 @@ foreach n $south_pads {
     if {[lsearch $wide_pads $n] >= 0} {set half 2.0} else {set half 1.0}
     set x [expr {$x + $half}]
     set y $track_y(bot,$n)
-    foreach dx {-1.2 0 1.2} {via2 [expr {$x + $dx}] $y}
+    foreach dx [expr {$half > 1 ? {-1.2 0 1.2} : {-0.5 0.5}}] {via2 [expr {$x + $dx}] $y}
     rect metal2 $spine_x($n) [expr {$y - 0.16}] [expr {$x + $half}] [expr {$y + 0.16}]
     lappend pads [list $n [expr {$x - $half}] $y_south [expr {$x + $half}] [expr {$y + 0.35}]]
     set x [expr {$x + $half + 1.0}]
 }
 foreach pad $pads {
     rect metal3 {*}[lrange $pad 1 4]
+    set pad_box([lindex $pad 0]) [lrange $pad 1 4]
 }
 
-# label the pads
-foreach pad $pads {
-    lassign $pad n x1 y1 x2 y2
-    set pad_box($n) [list $x1 $y1 $x2 $y2]
-}
+# one label and port a pad, in subcircuit order
 set index 1
 foreach n $ports {
     box values {*}[lmap v $pad_box($n) {um $v}]
