@@ -84,16 +84,19 @@ foreach pattern {ABBAABBAABBAAB BAABBAABBAABBA} {
     incr r
 }
 
-# cascodes side by side between dummies
-lappend rows [list \
-    {dc0 nfet_01v8 10 0.5 1 vss {vss vss} vss} \
-    {cu nfet_01v8 10 0.5 4 vbnc {tu su tu su tu} vss} \
-    {cd nfet_01v8 10 0.5 4 vbnc {td sd td sd td} vss} \
-    {dc1 nfet_01v8 10 0.5 1 vss {vss vss} vss}]
+# cascodes side by side between dummies, in the row of the switches so that su and sd
+# stay in one channel
+set row {
+    {dc0 nfet_01v8 10 0.5 1 vss {vss vss} vss}
+    {cu nfet_01v8 10 0.5 4 vbnc {tu su tu su tu} vss}
+    {cd nfet_01v8 10 0.5 4 vbnc {td sd td sd td} vss}
+    {dc1 nfet_01v8 10 0.5 1 vss {vss vss} vss}
+    {gap 1}
+}
 
 # each switch as four single fingers, because several fingers at l=0.15 put gate
 # contacts at both ends; ABBABAAB gives both halves of a pair one centroid
-set row [list {ds0 nfet_01v8 5 0.15 1 vss {vss vss} vss}]
+lappend row {ds0 nfet_01v8 5 0.15 1 vss {vss vss} vss}
 foreach {a b} {su sub sd sdb} {
     set i 0
     foreach c [split ABBABAAB {}] {
@@ -118,7 +121,7 @@ set south_pads {vss}
 set ports {vdd vss up upb dn dnb fp fn dump vbn vbnc}
 set wide_pads {vdd vss}
 set unused_pads {vdd}
-set east_row 3
+set east_row 2
 set pitch 0.6
 set device_count 0
 # the east pads take three tracks of one channel, spaced for 2 um pads
