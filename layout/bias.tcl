@@ -113,7 +113,8 @@ lappend rows {
     {Xcasp pfet_01v8_lvt 2 2 1 vbrp {vdd vcas} vdd}
 }
 
-# reference unit between the stage-one copies, the flag copy at the end
+# reference unit between the stage-one copies, the flag copy at the end; the tail
+# unit and its copy in the half units of the switch block's tails
 lappend rows {
     {nd0 nfet_01v8 4 2 1 vss {vss vss} vss}
     {X10 nfet_01v8 4 2 1 ibias {vss bgn} vss}
@@ -125,8 +126,10 @@ lappend rows {
     {nd1 nfet_01v8 4 2 1 vss {vss vss} vss}
     {gap 2}
     {nd2 nfet_01v8 5 2 2 vss {vss vss vss} vss}
-    {Xbn nfet_01v8 5 2 4 vbn {vss tref vss tref vss} vss}
-    {X4 nfet_01v8 5 2 4 vbn {vss vbp vss vbp vss} vss}
+    {Xbn_0 nfet_01v8 5 2 2 vbn {vss tref vss} vss}
+    {X4_0 nfet_01v8 5 2 2 vbn {vss vbp vss} vss}
+    {X4_1 nfet_01v8 5 2 2 vbn {vss vbp vss} vss}
+    {Xbn_1 nfet_01v8 5 2 2 vbn {vss tref vss} vss}
     {nd3 nfet_01v8 5 2 2 vss {vss vss vss} vss}
     {gap 2}
     {Xbnc nfet_01v8 2.5 2 1 vbnc {vss vbnc} vss}
