@@ -17,9 +17,9 @@ set length(rLo) 54
 set length(rpu) 17
 set length(rpd) 12
 set length(rrd) 5.5
-set segment_limit 22
+set segment_limit 15
 
-set pitch 0.5
+set pitch 0.46
 set gap 0.6
 set ports {vdd vss en vctrlp vctrln vtank icm vbp vbrp vsink}
 set west {icm vbp vbrp}
@@ -117,7 +117,8 @@ proc add {name cell found terminals straps} {
     lassign [extent $found] x1 y1 x2 y2
     set origin [expr {$row_cursor($current) - $x1}]
     set row_cursor($current) [expr {$origin + $x2 + $row_spacing($current)}]
-    lappend row_items($current) [list $name $cell $origin $y1 [expr {$y2 - $y1}] $terminals $straps]
+    lappend row_items($current) [list $name $cell $origin $y1 [expr {$y2 - $y1}] $terminals $straps \
+        [expr {$origin + $x1}] [expr {$origin + $x2}]]
 }
 
 # a transistor with one net per diffusion stripe, left to right
@@ -156,15 +157,19 @@ proc mos {name model w l nf gate stripes} {
     add $name $cell $found $terminals $straps
 }
 
-# a high-resistance poly resistor drawn as segments in series (or two in parallel)
-proc res {name a b {parallel 0}} {
-    global length segment_limit
-    if {$parallel} {
-        set count 2
-        set piece $length($name)
+# a high-resistance poly resistor taking the given share of its length, drawn as an even
+# number of segments in series so that both ends are on top; the parallel shape is two such
+# pairs side by side (ends a b b a), for a width of 0.7 um
+proc res {name a b {share 1} {shape series}} {
+    global length segment_limit pieces
+    set instance $name[incr pieces($name)]
+    set drawn [expr {$length($name) * $share}]
+    if {$shape eq "parallel"} {
+        set count 4
+        set piece [grid [expr {$drawn / 2.0}]]
     } else {
-        set count [expr {int(ceil($length($name) / double($segment_limit)))}]
-        set piece [grid [expr {$length($name) / double($count)}]]
+        set count [expr {2 * int(ceil($drawn / (2.0 * $segment_limit)))}]
+        set piece [grid [expr {$drawn / double($count)}]]
     }
     set cell [generate res_high_po_0p35 l $piece nx $count guard 0]
     set found [shapes $cell]
@@ -174,80 +179,66 @@ proc res {name a b {parallel 0}} {
     }
     set straps {}
     for {set i 0} {$i < $count - 1} {incr i} {
-        if {$parallel} {
-            set sides {upper lower}
-        } else {
-            set sides [expr {$i % 2 ? "upper" : "lower"}]
-        }
-        foreach side $sides {
-            lassign [lindex [set $side] $i] x1 y1
-            lassign [lindex [set $side] [expr {$i + 1}]] - - x2 y2
-            lappend straps [list metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
-        }
+        if {$shape eq "parallel" && $i == 1} continue
+        set side [expr {$i % 2 ? "upper" : "lower"}]
+        lassign [lindex [set $side] $i] x1 y1
+        lassign [lindex [set $side] [expr {$i + 1}]] - - x2 y2
+        lappend straps [list metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
     }
-    lassign [lindex $upper 0] x1 y1 x2 y2
-    set terminals [list [list $a up [expr {($x1 + $x2) / 2}] $y2]]
-    if {$parallel} {
-        lassign [lindex $lower 0] x1 y1 x2 y2
-        lappend terminals [list $b down [expr {($x1 + $x2) / 2}] $y1]
-    } elseif {$count % 2} {
-        lassign [lindex $lower end] x1 y1 x2 y2
-        lappend terminals [list $b down [expr {($x1 + $x2) / 2}] $y1]
+    if {$shape eq "parallel"} {
+        lassign [lindex $upper 1] x1 y1
+        lassign [lindex $upper 2] - - x2 y2
+        lappend straps [list metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.03}] [expr {$x2 + 0.03}] [expr {$y2 + 0.03}]]
+        set ends [list $a $b {} $a]
     } else {
-        lassign [lindex $upper end] x1 y1 x2 y2
-        lappend terminals [list $b up [expr {($x1 + $x2) / 2}] $y2]
+        set ends [concat [list $a] [lrepeat [expr {$count - 2}] {}] [list $b]]
     }
-    add $name $cell $found $terminals $straps
+    set terminals {}
+    foreach r $upper net $ends {
+        if {$net eq ""} continue
+        lassign $r x1 y1 x2 y2
+        lappend terminals [list $net up [expr {($x1 + $x2) / 2}] $y2]
+    }
+    add $instance $cell $found $terminals $straps
 }
 
-# a mim capacitor; both plates are brought up beside the top edge of the bottom plate
+# a mim capacitor is drawn over the rows above its two taps, which carry both plates down to met1
 proc mim {name w l top bottom} {
+    global current mims row_cursor row_floor
     set cell [generate cap_mim_m3_1 w $w l $l]
     set found [shapes $cell]
-    lassign [lindex [dict get $found mimcapcontact] 0] cx1 cy1 cx2 cy2
     lassign [extent [dict create m [dict get $found metal3]]] mx1 my1 mx2 my2
-    set tx [expr {$cx1 + 1.0}]
-    set bx [expr {$mx2 - 0.6}]
-    set via [expr {$my2 + 2.8}]
-    # the top plate island keeps 1.5 um from the bottom plate (capm.2b, capm.11)
-    set straps [list \
-        [list metal4 [expr {$tx - 0.4}] [expr {$cy2 - 1.0}] [expr {$tx + 0.4}] [expr {$my2 + 2.3}]] \
-        [list metal3 [expr {$tx - 0.5}] [expr {$my2 + 1.5}] [expr {$tx + 0.5}] [expr {$my2 + 3.2}]] \
-        [list via3 [expr {$tx - 0.2}] [expr {$my2 + 1.8}] [expr {$tx + 0.2}] [expr {$my2 + 2.2}]] \
-        [list metal3 [expr {$bx - 0.6}] [expr {$my2 - 0.2}] [expr {$bx + 0.6}] [expr {$my2 + 3.2}]] \
-        [list stack $tx $via] \
-        [list stack $bx $via]]
-    set terminals [list [list $top up $tx $via] [list $bottom up $bx $via]]
-    set found [dict create all [list [list $mx1 $my1 $mx2 [expr {$my2 + 3.2}]]]]
-    add $name $cell $found $terminals $straps
+    if {[info exists row_floor($current)]} {
+        set row_cursor($current) [expr {max($row_cursor($current), $row_floor($current))}]
+    }
+    set start $row_cursor($current)
+    set straps [list [list stack 0.5 0.5] [list stack 3.1 0.5]]
+    set terminals [list [list $top down 0.5 0.45] [list $bottom down 3.1 0.45]]
+    add $name {} [dict create all {{0 0 3.8 1.0}}] $terminals $straps
+    set row_floor($current) [expr {$start + 1.5 + $mx2 - $mx1}]
+    lappend mims [list $name $cell $current]
 }
 
-# mim capacitors
-row caps mim 2.0
-mim cicm 30 30 icm vss
-mim cZ 22 22 integcap vss
-mim cP 8 8 followp sense
-mim cN 8 8 follown sense
-mim cHi 20 20 thi tankrep
-mim cLo 20 20 tankrep tlo
-
-# resistors, the sensing pair side by side
+# resistors, the sensing pair split in abba order
 row resistors res 1.0
-res rP followp sense
-res rN follown sense
+res rP followp midp 0.5
+res rN follown midn 0.5
+res rN midn sense 0.5
+res rP midp sense 0.5
 res r1 sa sb
 res rZ integ integcap
 res rm1 rm1 vss
 res rm2 rm2 vss
 res rsk rsk vss
-res rrd rrd vss 1
+res rrd rrd vss 1 parallel
 res rHi thi tankrep
 res rLo tankrep tlo
 res rpu pu vss
 res rpd pdn vsink
 
-# enable, assist logic and switches
-row logic nmos
+# enable and assist logic, bias loads and the sink gate, under the larger capacitors
+row bias nmos
+mim cicm 30 30 icm vss
 mos enn nfet_01v8 0.5 0.15 1 en {vss enb}
 mos offi nfet_01v8 0.42 1 1 enb {vss integ}
 mos offs nfet_01v8 1 0.15 1 enb {vss vsink}
@@ -261,8 +252,22 @@ mos pu nfet_01v8 2 0.15 1 low {pu vbp}
 mos so nfet_01v8 2 0.15 1 low {vss vsink}
 mos ts nfet_01v8 4 0.15 1 idle {vss ts}
 mos hn nfet_01v8 2 0.15 1 busy {rest integcap}
+mim cZ 22 22 integcap vss
+mos bn nfet_01v8 4 2 1 icm {vss icm}
+mos vs nfet_01v8 2 2 1 icm {vss vcp}
+mos vn nfet_01v8 1 4 1 vcn {vss vcn}
+mos loI nfet_01v8 0.6 2 1 icm {vss tlo}
+mos lT nfet_01v8 0.8 2 1 icm {vss lt}
+mos hT nfet_01v8 0.8 2 1 icm {vss ht}
+mos i2n nfet_01v8 0.42 2 1 icm {vss high}
+mim cHi 20 20 thi tankrep
+mos sk nfet_01v8 4 1 2 integ {rsk vsink rsk}
+mos rd nfet_01v8 4 1 4 rest {rrd rest rrd rest rrd}
+mos d nfet_01v8 5 0.5 2 vsink {vss vsink vss}
+mos ca nfet_01v8_lvt 1 0.5 1 sa {sb sa}
+mos cb nfet_01v8_lvt 1 0.5 1 sb {sa sb}
 
-# folded cascode mirror, units in abba order between dummies
+# matched nmos groups, each in abba order between dummies
 row fold nmos
 mos m_dummy1 nfet_01v8 4 2 1 vss {vss vss}
 mos m1a nfet_01v8 4 2 1 m1 {rm1 mc1}
@@ -276,46 +281,36 @@ mos m2ca nfet_01v8 4 0.5 1 vcn {mc2 integ}
 mos m2cb nfet_01v8 4 0.5 1 vcn {mc2 integ}
 mos m1cb nfet_01v8 4 0.5 1 vcn {mc1 m1}
 mos mc_dummy2 nfet_01v8 4 0.5 1 vss {vss vss}
-mos ca nfet_01v8_lvt 1 0.5 1 sa {sb sa}
-mos cb nfet_01v8_lvt 1 0.5 1 sb {sa sb}
-mos sk nfet_01v8 4 1 2 integ {rsk vsink rsk}
-mos rd nfet_01v8 4 1 4 rest {rrd rest rrd rest rrd}
-mos d nfet_01v8 5 0.5 2 vsink {vss vsink vss}
-mos vn nfet_01v8 1 4 1 vcn {vss vcn}
-
-# icm mirror: tails, follower sinks and bias loads
-row mirror nmos
-mos t_dummy1 nfet_01v8 4 4 1 vss {vss vss}
-mos t1 nfet_01v8 4 4 1 icm {ts sa}
-mos t2 nfet_01v8 4 4 1 icm {ts sb}
-mos t_dummy2 nfet_01v8 4 4 1 vss {vss vss}
-mos bn nfet_01v8 4 2 1 icm {vss icm}
-mos vs nfet_01v8 2 2 1 icm {vss vcp}
+mos t_dummy1 nfet_01v8 2 4 1 vss {vss vss}
+mos t1a nfet_01v8 2 4 1 icm {ts sa}
+mos t2a nfet_01v8 2 4 1 icm {ts sb}
+mos t2b nfet_01v8 2 4 1 icm {ts sb}
+mos t1b nfet_01v8 2 4 1 icm {ts sa}
+mos t_dummy2 nfet_01v8 2 4 1 vss {vss vss}
 mos s_dummy1 nfet_01v8 2 2 1 vss {vss vss}
 mos sP nfet_01v8 2 2 1 icm {vss followp}
 mos sT nfet_01v8 2 2 1 icm {vss tankref}
 mos sN nfet_01v8 2 2 1 icm {vss follown}
 mos sR nfet_01v8 2 2 1 icm {vss tankrep}
 mos s_dummy2 nfet_01v8 2 2 1 vss {vss vss}
-mos loI nfet_01v8 0.6 2 1 icm {vss tlo}
-mos lT nfet_01v8 0.8 2 1 icm {vss lt}
-mos hT nfet_01v8 0.8 2 1 icm {vss ht}
-mos i2n nfet_01v8 0.42 2 1 icm {vss high}
 
 # native devices in one thick-oxide row: followers, input pair, comparators
 row native nvt 1.0
+mim cLo 20 20 tankrep tlo
 mos f_dummy1 nfet_03v3_nvt 4 0.8 1 vss {vss vss}
 mos fP nfet_03v3_nvt 4 0.8 1 vctrlp {followp vdd}
 mos fT nfet_03v3_nvt 4 0.8 1 vtank {tankref vdd}
 mos fN nfet_03v3_nvt 4 0.8 1 vctrln {follown vdd}
 mos f_dummy2 nfet_03v3_nvt 4 0.8 1 vss {vss vss}
 mos fR nfet_03v3_nvt 4 0.8 1 vtank {tankrep vdd}
+mim cP 8 8 followp sense
 mos a_dummy1 nfet_03v3_nvt 4 0.9 1 vss {vss vss}
 mos a1a nfet_03v3_nvt 4 0.9 1 tankref {sa f1}
 mos a2a nfet_03v3_nvt 4 0.9 1 sense {sb f2}
 mos a2b nfet_03v3_nvt 4 0.9 1 sense {sb f2}
 mos a1b nfet_03v3_nvt 4 0.9 1 tankref {sa f1}
 mos a_dummy2 nfet_03v3_nvt 4 0.9 1 vss {vss vss}
+mim cN 8 8 follown sense
 mos lA nfet_03v3_nvt 4 0.9 1 sense {lt lod}
 mos lB nfet_03v3_nvt 4 0.9 1 tlo {lt lout}
 mos hA nfet_03v3_nvt 4 0.9 1 sense {ht hout}
@@ -360,62 +355,165 @@ mos i4p pfet_01v8 1 0.15 1 idle {vdd busy}
 mos pd pfet_01v8 4 0.15 1 highb {vdd pdn}
 mos hp pfet_01v8 2 0.15 1 idle {rest integcap}
 
-# tracks in each half channel, one per net
+# shared nets take the spine on the side nearer the mean of their terminals
+set width 0
 foreach name $rows {
     foreach item $row_items($name) {
+        set width [expr {max($width, [lindex $item 8])}]
         foreach terminal [lindex $item 5] {
-            lassign $terminal net side
+            lassign $terminal net side tx
+            lappend reach($net) [expr {[lindex $item 2] + $tx}]
             set half [list $name $side]
-            if {![info exists tracks($half)]} {set tracks($half) {}}
-            if {$net ni $tracks($half)} {lappend tracks($half) $net}
             if {![info exists halves($net)]} {set halves($net) {}}
             if {$half ni $halves($net)} {lappend halves($net) $half}
         }
     }
 }
+set west_shared {}
+set east_shared {}
+foreach net [lsort [array names halves]] {
+    if {$net in $ports || [llength $halves($net)] < 2} continue
+    set sum 0
+    foreach x $reach($net) {set sum [expr {$sum + $x}]}
+    if {$sum / [llength $reach($net)] < $width / 2} {
+        lappend west_shared $net
+    } else {
+        lappend east_shared $net
+    }
+}
 
-# rows from the bottom up, leaving room for the south pads
-set left_edge 3.0
-set y 3.0
+# west spines: the west port nets under their pads, then the shared ones
+set spine_x(icm) 0.6
+set spine_x(vbp) 1.2
+set spine_x(vbrp) 1.8
+set x 2.6
+foreach net $west_shared {
+    set spine_x($net) $x
+    set x [expr {$x + 0.5}]
+}
+set left_edge [expr {$x + 0.8}]
+set right [expr {$left_edge + $width}]
+
+# terminals by half channel
+foreach name $rows {
+    foreach item $row_items($name) {
+        set x [expr {$left_edge + [lindex $item 2]}]
+        foreach terminal [lindex $item 5] {
+            lassign $terminal net side tx
+            lappend stubs([list [list $name $side] $net]) [expr {$x + $tx}]
+        }
+    }
+}
+
+# east spines at one pitch, with the pad nets of each edge spread far enough apart for their pads
+set shared $east_shared
+foreach net {vctrlp vctrln vtank en vdd vsink vss} {
+    set pad_width($net) [expr {$net in {vdd vss} ? 4.4 : 2.2}]
+}
+set queue(north) {vctrlp vctrln vtank en vdd}
+set queue(south) {vsink vss}
+set free(north) -1e9
+set free(south) -1e9
+set x [expr {$right + 1.5}]
+while {[llength $shared] || [llength $queue(north)] || [llength $queue(south)]} {
+    set placed_here 0
+    foreach edge {north south} {
+        set net [lindex $queue($edge) 0]
+        if {$net ne "" && $x - $pad_width($net) / 2 >= $free($edge)} {
+            set spine_x($net) $x
+            set free($edge) [expr {$x + $pad_width($net) / 2 + 0.6}]
+            set queue($edge) [lrange $queue($edge) 1 end]
+            set placed_here 1
+            break
+        }
+    }
+    if {!$placed_here && [llength $shared]} {
+        set spine_x([lindex $shared 0]) $x
+        set shared [lrange $shared 1 end]
+    }
+    set x [expr {$x + 0.5}]
+}
+set right_edge [expr {max($x, $free(north), $free(south)) - 0.6}]
+
+# tracks: nets whose spans leave a micron between them share a track
+foreach key [array names stubs] {
+    lassign $key half net
+    set xs $stubs($key)
+    if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
+    set xs [lsort -real $xs]
+    set span_of($key) [list [lindex $xs 0] [lindex $xs end]]
+    lappend spans($half) [list [lindex $xs 0] [lindex $xs end] $net]
+}
+foreach half [array names spans] {
+    set ends {}
+    foreach span [lsort -real -index 0 $spans($half)] {
+        lassign $span low high net
+        set index 0
+        while {$index < [llength $ends] && [lindex $ends $index] > $low - 1.0} {incr index}
+        if {$index == [llength $ends]} {lappend ends $high} else {lset ends $index $high}
+        set track_index([list $half $net]) $index
+    }
+    set track_count($half) [llength $ends]
+}
+
+# rows from the bottom up, leaving room for the south pads; the first track of a half
+# channel is 0.7 um from the devices and the halves of one channel are 1 um apart
+set y [expr {3.0 - $pitch}]
+set ceiling 0
 foreach name $rows {
     set height 0
     foreach item $row_items($name) {set height [expr {max($height, [lindex $item 4])}]}
     set down [list $name down]
-    if {[info exists tracks($down)]} {
-        set count [llength $tracks($down)]
-        set base [expr {$y + 1.2 + $count * $pitch}]
-        foreach net $tracks($down) {
-            set track_y([list $down $net]) [expr {$base - 1.0 - [lsearch $tracks($down) $net] * $pitch}]
-        }
-    } else {
-        set base $y
-    }
-    set row_base($name) $base
-    set top [expr {$base + $height}]
     set up [list $name up]
-    set count 0
-    if {[info exists tracks($up)]} {
-        set count [llength $tracks($up)]
-        foreach net $tracks($up) {
-            set track_y([list $up $net]) [expr {$top + 1.0 + [lsearch $tracks($up) $net] * $pitch}]
+    foreach half [list $down $up] {
+        if {![info exists track_count($half)]} {set track_count($half) 0}
+    }
+    set base [expr {$y + 1.0 - $pitch + $track_count($down) * $pitch + 0.7 - $pitch}]
+    if {$track_count($down) == 0} {set base [expr {$y + $pitch}]}
+    set plates {}
+    foreach entry $mims {
+        if {[lindex $entry 2] eq $name} {lappend plates [lindex $entry 1]}
+    }
+    if {[llength $plates]} {
+        set base [expr {max($base, $ceiling + 1.5)}]
+        foreach cell $plates {
+            lassign [extent [dict create m [dict get [shapes $cell] metal3]]] - low - high
+            set ceiling [expr {max($ceiling, $base + 3.1 + $high - $low)}]
         }
     }
-    set y [expr {$top + 1.2 + $count * $pitch + 0.6}]
+    set top [expr {$base + $height}]
+    set row_base($name) $base
+    set row_top($name) $top
+    set y [expr {$top + 0.7 + $track_count($up) * $pitch}]
 }
 set top_edge [expr {$y + 3.0}]
+foreach key [array names track_index] {
+    lassign $key half net
+    lassign $half name side
+    if {$side eq "down"} {
+        set track_y($key) [expr {$row_base($name) - 0.7 - $track_index($key) * $pitch}]
+    } else {
+        set track_y($key) [expr {$row_top($name) + 0.7 + $track_index($key) * $pitch}]
+    }
+}
+foreach half [lsort [array names track_count]] {puts "tracks $half $track_count($half)"}
+foreach name $rows {puts "row $name [grid $row_base($name)] [grid $row_top($name)] width [grid [lindex $row_items($name) end 8]]"}
 
 # devices, straps and stubs
-set right 0
 foreach name $rows {
-    set low 1e9; set high -1e9; set first 1e9; set last -1e9
+    set first 1e9; set last -1e9; set height 0
     foreach item $row_items($name) {
-        lassign $item instance cell origin bottom height terminals straps
+        lassign $item instance cell origin bottom size terminals straps x1 x2
         set x [expr {$left_edge + $origin}]
         set y [expr {$row_base($name) - $bottom}]
-        getcell $cell child 0 0 parent [grid $x]um [grid $y]um
-        identify x$instance
-        set first [expr {min($first, $x + [lindex [extent [shapes $cell]] 0])}]
-        set last [expr {max($last, $x + [lindex [extent [shapes $cell]] 2])}]
+        set placed($instance) [list $x $y]
+        if {$cell ne ""} {
+            getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+            identify x$instance
+        }
+        set first [expr {min($first, $left_edge + $x1)}]
+        set last [expr {max($last, $left_edge + $x2)}]
+        set height [expr {max($height, $size)}]
         foreach strap $straps {
             lassign $strap layer a b c d
             if {$layer eq "stack"} {
@@ -428,65 +526,56 @@ foreach name $rows {
             lassign $terminal net side tx ty
             set tx [expr {$x + $tx}]
             set ty [expr {$y + $ty}]
-            set half [list $name $side]
-            set t $track_y([list $half $net])
+            set t $track_y([list [list $name $side] $net])
             if {$side eq "down"} {
                 rect metal1 [expr {$tx - 0.13}] [expr {$t - 0.16}] [expr {$tx + 0.13}] [expr {$ty + 0.05}]
             } else {
                 rect metal1 [expr {$tx - 0.13}] [expr {$ty - 0.05}] [expr {$tx + 0.13}] [expr {$t + 0.16}]
             }
             square via1 $tx $t 0.26
-            lappend track_x([list $half $net]) $tx
         }
     }
     if {$row_kind($name) eq "pmos"} {
-        set height 0
-        foreach item $row_items($name) {set height [expr {max($height, [lindex $item 4])}]}
         rect nwell $first $row_base($name) $last [expr {$row_base($name) + $height}]
     }
-    set right [expr {max($right, $last)}]
 }
 
-# spines: west port nets on the left, every other shared net on the right
-set spine_x(icm) 0.6
-set spine_x(vbp) 1.2
-set spine_x(vbrp) 1.8
-set x [expr {$right + 1.5}]
-foreach net [lsort [array names halves]] {
-    if {$net in $ports} continue
-    if {[llength $halves($net)] > 1} {
-        set spine_x($net) $x
-        set x [expr {$x + 0.6}]
-    }
+# mim capacitors above their taps; the top plate island keeps 1.3 um from the bottom plate
+foreach entry $mims {
+    lassign $entry name cell
+    lassign $placed($name) x y
+    set found [shapes $cell]
+    lassign [lindex [dict get $found mimcapcontact] 0] cx1 cy1 cx2 cy2
+    lassign [extent [dict create m [dict get $found metal3]]] mx1 my1 mx2 my2
+    set tx [expr {$x + 0.5}]
+    set bx [expr {$x + 3.1}]
+    set sy [expr {$y + 0.5}]
+    set ox [expr {$tx - 1.0 - $mx1}]
+    set oy [expr {$sy + 2.6 - $my1}]
+    getcell $cell child 0 0 parent [grid $ox]um [grid $oy]um
+    identify x$name
+    rect metal3 [expr {$tx - 0.5}] [expr {$sy - 0.5}] [expr {$tx + 0.5}] [expr {$sy + 1.3}]
+    rect via3 [expr {$tx - 0.2}] [expr {$sy + 0.6}] [expr {$tx + 0.2}] [expr {$sy + 1.0}]
+    rect metal4 [expr {$tx - 0.4}] [expr {$sy + 0.4}] [expr {$tx + 0.4}] [expr {$oy + $cy1 + 1.0}]
+    rect metal3 [expr {$bx - 0.6}] [expr {$sy - 0.5}] [expr {$bx + 0.6}] [expr {$oy + $my1 + 0.3}]
+    puts "mim $name: [grid [expr {$ox + $mx1}]] [grid [expr {$oy + $my1}]] [grid [expr {$ox + $mx2}]] [grid [expr {$oy + $my2}]]"
 }
-set x [expr {$x + 1.0}]
-set previous 0
-foreach net {vctrlp vctrln vtank en vsink vdd vss} {
-    set width [expr {$net in {vdd vss} ? 4.4 : 2.2}]
-    if {$previous > 0} {set x [expr {$x + $previous / 2 + $width / 2 + 0.6}]}
-    set spine_x($net) $x
-    set pad_width($net) $width
-    set previous $width
-}
-set right_edge [expr {$x + $previous / 2}]
 
-foreach key [array names track_x] {
+foreach key [array names track_index] {
     lassign $key half net
     set t $track_y($key)
-    set xs $track_x($key)
-    if {[info exists spine_x($net)]} {lappend xs $spine_x($net)}
-    set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0] - 0.2}] [expr {$t - 0.15}] [expr {[lindex $xs end] + 0.2}] [expr {$t + 0.15}]
+    lassign $span_of($key) low high
+    rect metal2 [expr {$low - 0.2}] [expr {$t - 0.15}] [expr {$high + 0.2}] [expr {$t + 0.15}]
     if {[info exists spine_x($net)]} {
         square via1 $spine_x($net) $t 0.26
         lappend spine_y($net) $t
-    } elseif {[llength $xs] < 2} {
+    } elseif {[llength $stubs($key)] < 2} {
         puts "warning: $net has one terminal only"
     }
 }
 
 # port pads on met3, each on its own edge
-set middle [expr {$row_base(resistors) + 12.0}]
+set middle [expr {$row_base(resistors) + 8.0}]
 set pad_y(icm) [expr {$middle - 4.0}]
 set pad_y(vbp) $middle
 set pad_y(vbrp) [expr {$middle + 4.0}]
@@ -499,7 +588,7 @@ foreach net $south {lappend spine_y($net) 1.1}
 
 foreach net [array names spine_x] {
     set ys [lsort -real $spine_y($net)]
-    set half [expr {$net in {vdd vss} ? 0.3 : 0.15}]
+    set half 0.15
     rect metal1 [expr {$spine_x($net) - $half}] [expr {[lindex $ys 0] - 0.2}] \
         [expr {$spine_x($net) + $half}] [expr {[lindex $ys end] + 0.2}]
 }
