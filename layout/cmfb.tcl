@@ -236,7 +236,7 @@ res rLo tankrep tlo
 res rpu pu vss
 res rpd pdn vsink
 
-# enable and assist logic, bias loads and the sink gate, under the larger capacitors
+# enable and assist logic, under the larger capacitors
 row bias nmos
 mim cicm 30 30 icm vss
 mos enn nfet_01v8 0.5 0.15 1 en {vss enb}
@@ -253,19 +253,7 @@ mos so nfet_01v8 2 0.15 1 low {vss vsink}
 mos ts nfet_01v8 4 0.15 1 idle {vss ts}
 mos hn nfet_01v8 2 0.15 1 busy {rest integcap}
 mim cZ 22 22 integcap vss
-mos bn nfet_01v8 4 2 1 icm {vss icm}
-mos vs nfet_01v8 2 2 1 icm {vss vcp}
-mos vn nfet_01v8 1 4 1 vcn {vss vcn}
-mos loI nfet_01v8 0.6 2 1 icm {vss tlo}
-mos lT nfet_01v8 0.8 2 1 icm {vss lt}
-mos hT nfet_01v8 0.8 2 1 icm {vss ht}
-mos i2n nfet_01v8 0.42 2 1 icm {vss high}
 mim cHi 20 20 thi tankrep
-mos sk nfet_01v8 4 1 2 integ {rsk vsink rsk}
-mos rd nfet_01v8 4 1 4 rest {rrd rest rrd rest rrd}
-mos d nfet_01v8 5 0.5 2 vsink {vss vsink vss}
-mos ca nfet_01v8_lvt 1 0.5 1 sa {sb sa}
-mos cb nfet_01v8_lvt 1 0.5 1 sb {sa sb}
 
 # matched nmos groups, each in abba order between dummies
 row fold nmos
@@ -287,12 +275,27 @@ mos t2a nfet_01v8 2 4 1 icm {ts sb}
 mos t2b nfet_01v8 2 4 1 icm {ts sb}
 mos t1b nfet_01v8 2 4 1 icm {ts sa}
 mos t_dummy2 nfet_01v8 2 4 1 vss {vss vss}
+
+# follower sinks between dummies, bias loads and the sink gate
+row sinks nmos
 mos s_dummy1 nfet_01v8 2 2 1 vss {vss vss}
 mos sP nfet_01v8 2 2 1 icm {vss followp}
 mos sT nfet_01v8 2 2 1 icm {vss tankref}
 mos sN nfet_01v8 2 2 1 icm {vss follown}
 mos sR nfet_01v8 2 2 1 icm {vss tankrep}
 mos s_dummy2 nfet_01v8 2 2 1 vss {vss vss}
+mos bn nfet_01v8 4 2 1 icm {vss icm}
+mos vs nfet_01v8 2 2 1 icm {vss vcp}
+mos vn nfet_01v8 1 4 1 vcn {vss vcn}
+mos loI nfet_01v8 0.6 2 1 icm {vss tlo}
+mos lT nfet_01v8 0.8 2 1 icm {vss lt}
+mos hT nfet_01v8 0.8 2 1 icm {vss ht}
+mos i2n nfet_01v8 0.42 2 1 icm {vss high}
+mos sk nfet_01v8 4 1 2 integ {rsk vsink rsk}
+mos rd nfet_01v8 4 1 4 rest {rrd rest rrd rest rrd}
+mos d nfet_01v8 5 0.5 2 vsink {vss vsink vss}
+mos ca nfet_01v8_lvt 1 0.5 1 sa {sb sa}
+mos cb nfet_01v8_lvt 1 0.5 1 sb {sa sb}
 
 # native devices in one thick-oxide row: followers, input pair, comparators
 row native nvt 1.0
