@@ -20,7 +20,6 @@ set length(rrd) 5.5
 set segment_limit 15
 
 set pitch 0.46
-set gap 0.6
 set ports {vdd vss en vctrlp vctrln vtank icm vbp vbrp vsink}
 set west {icm vbp vbrp}
 set north {vctrlp vctrln vtank en vdd}
@@ -410,11 +409,11 @@ foreach name $rows {
 
 # east spines at one pitch, with the pad nets of each edge spread far enough apart for their pads
 set shared $east_shared
-foreach net {vctrlp vctrln vtank en vdd vsink vss} {
+foreach net [concat $north $south] {
     set pad_width($net) [expr {$net in {vdd vss} ? 4.4 : 2.2}]
 }
-set queue(north) {vctrlp vctrln vtank en vdd}
-set queue(south) {vsink vss}
+set queue(north) $north
+set queue(south) $south
 set free(north) -1e9
 set free(south) -1e9
 set x [expr {$right + 1.5}]
@@ -499,8 +498,6 @@ foreach key [array names track_index] {
         set track_y($key) [expr {$row_top($name) + 0.7 + $track_index($key) * $pitch}]
     }
 }
-foreach half [lsort [array names track_count]] {puts "tracks $half $track_count($half)"}
-foreach name $rows {puts "row $name [grid $row_base($name)] [grid $row_top($name)] width [grid [lindex $row_items($name) end 8]]"}
 
 # devices, straps and stubs
 foreach name $rows {
@@ -561,7 +558,6 @@ foreach entry $mims {
     rect via3 [expr {$tx - 0.2}] [expr {$sy + 0.6}] [expr {$tx + 0.2}] [expr {$sy + 1.0}]
     rect metal4 [expr {$tx - 0.4}] [expr {$sy + 0.4}] [expr {$tx + 0.4}] [expr {$oy + $cy1 + 1.0}]
     rect metal3 [expr {$bx - 0.6}] [expr {$sy - 0.5}] [expr {$bx + 0.6}] [expr {$oy + $my1 + 0.3}]
-    puts "mim $name: [grid [expr {$ox + $mx1}]] [grid [expr {$oy + $my1}]] [grid [expr {$ox + $mx2}]] [grid [expr {$oy + $my2}]]"
 }
 
 foreach key [array names track_index] {
@@ -591,17 +587,17 @@ foreach net $south {lappend spine_y($net) 1.1}
 
 foreach net [array names spine_x] {
     set ys [lsort -real $spine_y($net)]
-    set half 0.15
-    rect metal1 [expr {$spine_x($net) - $half}] [expr {[lindex $ys 0] - 0.2}] \
-        [expr {$spine_x($net) + $half}] [expr {[lindex $ys end] + 0.2}]
+    rect metal1 [expr {$spine_x($net) - 0.15}] [expr {[lindex $ys 0] - 0.2}] \
+        [expr {$spine_x($net) + 0.15}] [expr {[lindex $ys end] + 0.2}]
 }
 
+# ports are numbered in subcircuit order
 proc pad {net x1 y1 x2 y2 x y} {
-    set order {vdd vss en vctrlp vctrln vtank icm vbp vbrp vsink}
+    global ports
     stack $x $y 3
     rect metal3 $x1 $y1 $x2 $y2
     label $net c metal3
-    port make [expr {[lsearch $order $net] + 1}]
+    port make [expr {[lsearch $ports $net] + 1}]
 }
 foreach net $west {
     set y $pad_y($net)
@@ -618,8 +614,5 @@ foreach net $south {
     pad $net [expr {$x - $w}] 0 [expr {$x + $w}] 2.2 $x 1.1
 }
 
-select top cell
-puts "cmfb bbox [box values]"
 save cmfb
-writeall force
 quit -noprompt
