@@ -235,7 +235,7 @@ res rLo tankrep tlo
 res rpu pu vss
 res rpd pdn vsink
 
-# enable and assist logic, under the larger capacitors
+# enable and assist logic, between the taps of the three larger capacitors
 row bias nmos
 mim cicm 30 30 icm vss
 mos enn nfet_01v8 0.5 0.15 1 en {vss enb}
@@ -296,7 +296,8 @@ mos d nfet_01v8 5 0.5 2 vsink {vss vsink vss}
 mos ca nfet_01v8_lvt 1 0.5 1 sa {sb sa}
 mos cb nfet_01v8_lvt 1 0.5 1 sb {sa sb}
 
-# native devices in one thick-oxide row: followers, input pair, comparators
+# native devices in one thick-oxide row: followers, input pair, comparators,
+# between the taps of the three smaller capacitors
 row native nvt 1.0
 mim cLo 20 20 tankrep tlo
 mos f_dummy1 nfet_03v3_nvt 4 0.8 1 vss {vss vss}
