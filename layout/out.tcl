@@ -1,0 +1,764 @@
+file mkdir build/layout
+cd build/layout
+file delete -force out.mag
+drc off
+snap internal
+load out
+
+proc i {v} {return [expr {round($v * 200.0)}]i}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [i $x0] [i $y0] [i $x1] [i $y1]
+    paint $layer
+}
+
+proc hw {layer y x0 x1 w} {
+    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+}
+
+proc vw {layer x y0 y1 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
+}
+
+# one via1 with the wider enclosure on met1 vertically and on met2 horizontally
+proc v1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc v1a {x0 y0 x1 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+    rect metal2 $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
+}
+
+proc v2a {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    rect metal3 $x0 $y0 $x1 $y1
+    rect via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# generated cells are probed once in their own coordinates (internal units)
+proc probe {cell type} {
+    global P
+    if {[info exists P($cell,bb)]} return
+    set dc [expr {[string match *pfet* $type] ? "pdiffc" : "ndiffc"}]
+    load $cell
+    select top cell
+    set P($cell,bb) [box values]
+    box -100000 0 100000 100000
+    select area polycont
+    set P($cell,pc) [select bbox]
+    box -100000 -100000 100000 0
+    select area polycont
+    set P($cell,pcb) [select bbox]
+    box -100000 -100000 100000 100000
+    select area $dc
+    set P($cell,dc) [select bbox]
+    set x0 [lindex $P($cell,dc) 0]
+    box $x0 -100000 [expr {$x0 + 34}] 100000
+    select area metal1
+    set P($cell,s0) [select bbox]
+    select clear
+    load out
+}
+
+# device with its bounding box at (x, y); e and o are the nets of its even and odd stripes
+proc dev {name type l fw nf x y e o g} {
+    global D P
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $fw
+    dict set p l $l
+    dict set p nf $nf
+    dict set p gtc 0
+    dict set p botc 0
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    select cell $name
+    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+    probe $cell $type
+    select cell $name
+    # a lone short finger may get its gate contact at the bottom, so it is turned over
+    set flip [expr {[llength $P($cell,pc)] == 0}]
+    if {$flip} {upsidedown}
+    move to [i $x] [i $y]
+    set s 0.005
+    lassign $P($cell,bb) lx0 ly0 lx1 ly1
+    set ox [expr {$x - $lx0 * $s}]
+    if {$flip} {
+        set oy [expr {$y + $ly1 * $s}]
+        set sg -1
+    } else {
+        set oy [expr {$y - $ly0 * $s}]
+        set sg 1
+    }
+    set D($name,x0) $x
+    set D($name,y0) $y
+    set D($name,x1) [expr {$x + ($lx1 - $lx0) * $s}]
+    set D($name,y1) [expr {$y + ($ly1 - $ly0) * $s}]
+    set D($name,e) $e
+    set D($name,o) $o
+    set D($name,g) $g
+    set D($name,type) $type
+    set first [expr {([lindex $P($cell,dc) 0] + 17) * $s}]
+    set last [expr {([lindex $P($cell,dc) 2] - 17) * $s}]
+    set pitch [expr {($last - $first) / $nf}]
+    set sx {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend sx [expr {$ox + $first + $k * $pitch}]}
+    set D($name,sx) $sx
+    set a [expr {$oy + $sg * [lindex $P($cell,s0) 1] * $s}]
+    set b [expr {$oy + $sg * [lindex $P($cell,s0) 3] * $s}]
+    set D($name,sy0) [expr {min($a, $b)}]
+    set D($name,sy1) [expr {max($a, $b)}]
+
+    # gate bar over the top contacts, and poly joining the fingers where contacts alternate
+    if {$flip} {
+        set pcl [expr {-[lindex $P($cell,pcb) 3]}]
+        set pch [expr {-[lindex $P($cell,pcb) 1]}]
+    } else {
+        set pcl [lindex $P($cell,pc) 1]
+        set pch [lindex $P($cell,pc) 3]
+    }
+    set gy0 [expr {$oy + ($pcl - 6) * $s}]
+    set gy1 [expr {$oy + ($pch + 6) * $s}]
+    set gx0 [expr {$first + $pitch / 2.0 + $ox}]
+    set gx1 [expr {$last - $pitch / 2.0 + $ox}]
+    set h [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set bx0 [expr {$gx0 - $h}]
+    set bx1 [expr {$gx1 + $h}]
+    if {$bx1 - $bx0 < 0.6} {
+        set bx0 [expr {($gx0 + $gx1) / 2.0 - 0.3}]
+        set bx1 [expr {($gx0 + $gx1) / 2.0 + 0.3}]
+    }
+    rect metal1 $bx0 $gy0 $bx1 $gy1
+    if {$l < 0.3 && $nf > 1} {
+        rect poly [expr {$gx0 - $l / 2.0}] [expr {$oy + $fw / 2.0 + 0.13}] \
+            [expr {$gx1 + $l / 2.0}] [expr {$oy + ($pch + 16) * $s}]
+        # the bottom contacts are joined too, each alone is under the met1 minimum area
+        rect metal1 $bx0 [expr {$oy + ([lindex $P($cell,pcb) 1] - 6) * $s}] \
+            $bx1 [expr {$oy + ([lindex $P($cell,pcb) 3] + 6) * $s}]
+    }
+    set D($name,gy1) $gy1
+    set D($name,bx0) $bx0
+    set D($name,gx) [expr {($gx0 + $gx1) / 2.0}]
+
+    # ring tie on the bottom side
+    set x1 $D($name,x1)
+    rect viali [expr {$x + 0.66}] [expr {$y + 0.18}] [expr {$x1 - 0.66}] [expr {$y + 0.35}]
+    v1a [expr {$x + 0.62}] [expr {$y + 0.07}] [expr {$x1 - 0.62}] [expr {$y + 0.46}]
+}
+
+# columns: vertical met1 runs joined to met2 tracks, drawn once all joins are known
+proc defcol {key x w} {
+    global C
+    set C($key) [list $x $w]
+    set C($key,y) {}
+}
+
+proc tapcol {key y h} {
+    global C
+    lassign $C($key) x w
+    set a [expr {max($w, 0.32) / 2.0}]
+    set b [expr {max($h, 0.32) / 2.0}]
+    v1a [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    lappend C($key,y) [expr {$y - $b}] [expr {$y + $b}]
+}
+
+proc drawcols {} {
+    global C
+    foreach key [array names C] {
+        if {[string match *,y $key]} continue
+        if {[llength $C($key,y)] == 0} continue
+        lassign $C($key) x w
+        vw metal1 $x [tcl::mathfunc::min {*}$C($key,y)] [tcl::mathfunc::max {*}$C($key,y)] $w
+    }
+}
+
+# stripes of the listed devices that carry net, joined by a met2 track at y
+proc sd {net y w col devs} {
+    global D C
+    set xs {}
+    foreach n $devs {
+        foreach par {e o} k0 {0 1} {
+            if {$D($n,$par) ne $net} continue
+            set k 0
+            foreach x $D($n,sx) {
+                if {$k % 2 == $k0} {
+                    if {$w > 0.5} {
+                        v1a [expr {$x - 0.16}] [expr {$y - $w / 2.0}] [expr {$x + 0.16}] [expr {$y + $w / 2.0}]
+                    } else {
+                        v1 $x $y
+                    }
+                    lappend xs $x
+                }
+                incr k
+            }
+        }
+    }
+    track $y $w $col $xs
+}
+
+# gate stubs of the listed devices whose gate is net, up to a met2 track at y
+proc gt {net y w col devs} {
+    global D
+    set xs {}
+    foreach n $devs {
+        if {$D($n,g) ne $net} continue
+        set x $D($n,gx)
+        vw metal1 $x [expr {$D($n,gy1) - 0.1}] $y 0.3
+        v1 $x $y
+        lappend xs $x
+    }
+    track $y $w $col $xs
+}
+
+proc track {y w col xs} {
+    global C
+    if {$col ne ""} {
+        lappend xs [lindex $C($col) 0]
+        tapcol $col $y $w
+    }
+    if {[llength $xs] == 0} {error "track at $y joins nothing"}
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    hw metal2 $y $x0 $x1 [expr {max($w, 0.26)}]
+}
+
+# ring ties of a band on one met2 rail
+proc rail {w col devs {xs {}}} {
+    global D
+    set y [expr {$D([lindex $devs 0],y0) + 0.46 - $w / 2.0}]
+    foreach n $devs {lappend xs [expr {$D($n,x0) + 0.5}] [expr {$D($n,x1) - 0.5}]}
+    track $y $w $col $xs
+}
+
+# supply stripes dropped onto the ring tie (only where no gate contacts sit at the bottom)
+proc down {name par} {
+    global D
+    set k0 [expr {$par eq "e" ? 0 : 1}]
+    set k 0
+    foreach x $D($name,sx) {
+        if {$k % 2 == $k0} {
+            rect metal1 [expr {$x - 0.115}] [expr {$D($name,y0) + 0.3}] [expr {$x + 0.115}] [expr {$D($name,sy0) + 0.1}]
+        }
+        incr k
+    }
+}
+
+# gate bar tied to the first stripe (diodes and dummies)
+proc gshort {name} {
+    global D
+    set x [lindex $D($name,sx) 0]
+    rect metal1 [expr {$x - 0.115}] [expr {$D($name,sy1) - 0.2}] [expr {$D($name,bx0) + 0.1}] $D($name,gy1)
+}
+
+proc place_row {x y gap specs} {
+    global D
+    foreach spec $specs {
+        dev {*}[lrange $spec 0 4] $x $y {*}[lrange $spec 5 7]
+        set x [expr {$D([lindex $spec 0],x1) + $gap}]
+    }
+    return $x
+}
+
+proc rowtop {devs} {
+    global D
+    set t {}
+    foreach n $devs {lappend t $D($n,y1)}
+    return [tcl::mathfunc::max {*}$t]
+}
+
+proc devnames {specs} {
+    set r {}
+    foreach s $specs {lappend r [lindex $s 0]}
+    return $r
+}
+
+proc bridge {a b y w} {
+    global C
+    track $y $w $a [list [lindex $C($b) 0]]
+    tapcol $b $y $w
+}
+
+proc well {devs} {
+    global D
+    set xs {}
+    set ys {}
+    foreach n $devs {lappend xs $D($n,x0) $D($n,x1); lappend ys $D($n,y0) $D($n,y1)}
+    rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+proc dn {devs par} {foreach n $devs {down $n $par}}
+
+# regulator, nmos row below pmos row; local columns on its west side
+proc regulator {kind s X Y sense ref out bias} {
+    global D C
+    set k 0
+    foreach n {a b c o k sn} {
+        defcol $s.$n [expr {$X + 1.0 + 1.2 * $k}] 0.5
+        incr k
+    }
+    set x0 [expr {$X + 8.4}]
+    set yn [expr {$Y + 2.0}]
+    if {$kind eq "p"} {
+        set k ${s}_pk
+        set nm [list \
+            [list ${s}ks nfet_01v8 2 1 1 $k vss $bias] \
+            [list ${s}t nfet_01v8 2 4 8 vss ${s}_t $bias] \
+            [list ${s}i1 nfet_01v8 0.5 6 1 ${s}_t ${s}_a $sense] \
+            [list ${s}i2 nfet_01v8 0.5 6 1 ${s}_t ${s}_b $ref] \
+            [list ${s}mc nfet_01v8 1.5 4.5 1 ${s}_c vss ${s}_c] \
+            [list ${s}mo nfet_01v8 1.5 4.5 1 $out vss ${s}_c]]
+        set pm [list \
+            [list ${s}la pfet_01v8_lvt 0.5 6 2 ${s}_a vdd ${s}_a] \
+            [list ${s}lb pfet_01v8_lvt 0.5 6 2 ${s}_b vdd ${s}_b] \
+            [list ${s}ma pfet_01v8_lvt 0.5 6 1 ${s}_c vdd ${s}_a] \
+            [list ${s}mb pfet_01v8_lvt 0.5 6 1 ${s}_m vdd ${s}_b] \
+            [list ${s}mk pfet_01v8_lvt 0.5 6 4 ${s}_m $out $k] \
+            [list ${s}kd pfet_01v8_lvt 1.5 0.5 1 $k vdd $k] \
+            [list ${s}kc pfet_01v8 10 6 2 vdd vdd $k]]
+    } else {
+        set k ${s}_nk
+        set nm [list \
+            [list ${s}la nfet_01v8 1 6 4 ${s}_a vss ${s}_a] \
+            [list ${s}lb nfet_01v8 1 6 4 ${s}_b vss ${s}_b] \
+            [list ${s}ma nfet_01v8 1 6 3 ${s}_c vss ${s}_a] \
+            [list ${s}mo nfet_01v8 1 6 3 ${s}_m vss ${s}_b] \
+            [list ${s}mk nfet_01v8 0.5 4.5 2 ${s}_m $out $k] \
+            [list ${s}kd nfet_01v8 6 0.42 1 $k vss $k] \
+            [list ${s}kc nfet_01v8 10 6 2 vss vss $k]]
+        set pm [list \
+            [list ${s}ks pfet_01v8_lvt 2 1 1 $k vdd $bias] \
+            [list ${s}t pfet_01v8_lvt 2 4 12 vdd ${s}_t $bias] \
+            [list ${s}i1 pfet_01v8_lvt 0.5 5 4 ${s}_t ${s}_a $sense] \
+            [list ${s}i2 pfet_01v8_lvt 0.5 5 4 ${s}_t ${s}_b $ref] \
+            [list ${s}mc pfet_01v8_lvt 1 4.5 2 ${s}_c vdd ${s}_c] \
+            [list ${s}mp pfet_01v8_lvt 1 4.5 2 $out vdd ${s}_c]]
+    }
+    set xn [place_row $x0 $yn 0.8 $nm]
+    set n [devnames $nm]
+    set ytn [rowtop $n]
+    set yp [expr {$ytn + 3.9}]
+    set xp [place_row $x0 $yp 0.8 $pm]
+    set p [devnames $pm]
+    set ytp [rowtop $p]
+    set xe [expr {max($xn, $xp) + 0.2}]
+    well $p
+    foreach d [concat $n $p] {
+        if {$D($d,o) in {vss vdd}} {down $d o}
+        if {$D($d,e) in {vss vdd}} {down $d e}
+        if {$D($d,g) eq $D($d,e)} {gshort $d}
+    }
+    rail 1 vss $n [list $X $xe]
+    rail 1 vdd $p [list $X $xe]
+
+    if {$kind eq "p"} {
+        set b [expr {$yn + 1.24}]
+        sd $k $b 0.26 $s.k $n
+        sd ${s}_t $b 0.26 "" $n
+        sd ${s}_a [expr {$yn + 1.9}] 0.26 $s.a $n
+        sd ${s}_b [expr {$yn + 2.5}] 0.26 $s.b $n
+        sd ${s}_c [expr {$yn + 3.1}] 0.26 $s.c $n
+        sd $out [expr {$yn + 3.7}] 0.26 $s.o $n
+        set g [expr {$ytn + 0.8}]
+        gt $bias $g 0.3 "" $n
+        track $g 0.3 "" [list $X $xe]
+        gt $ref [expr {$g + 0.7}] 0.3 "" $n
+        track [expr {$g + 0.7}] 0.3 "" [list $X $xe]
+        gt $sense [expr {$g + 1.4}] 0.3 $s.sn $n
+        gt ${s}_c [expr {$g + 2.1}] 0.3 $s.c $n
+        sd ${s}_a [expr {$yp + 1.3}] 0.26 $s.a $p
+        sd ${s}_b [expr {$yp + 1.9}] 0.26 $s.b $p
+        sd ${s}_c [expr {$yp + 2.5}] 0.26 $s.c $p
+        sd ${s}_m [expr {$yp + 3.1}] 0.26 "" $p
+        sd $out [expr {$yp + 3.7}] 0.26 $s.o $p
+        set g [expr {$ytp + 0.8}]
+        gt ${s}_a $g 0.3 $s.a $p
+        gt ${s}_b [expr {$g + 0.7}] 0.3 $s.b $p
+        gt $k [expr {$g + 1.4}] 0.3 $s.k $p
+    } else {
+        sd ${s}_a [expr {$yn + 1.3}] 0.26 $s.a $n
+        sd ${s}_b [expr {$yn + 1.9}] 0.26 $s.b $n
+        sd ${s}_c [expr {$yn + 2.5}] 0.26 $s.c $n
+        sd ${s}_m [expr {$yn + 3.1}] 0.26 "" $n
+        sd $out [expr {$yn + 3.7}] 0.26 $s.o $n
+        set g [expr {$ytn + 0.8}]
+        gt ${s}_a $g 0.3 $s.a $n
+        gt ${s}_b [expr {$g + 0.7}] 0.3 $s.b $n
+        gt $k [expr {$g + 1.4}] 0.3 $s.k $n
+        set b [expr {$yp + 1.24}]
+        sd $k $b 0.26 $s.k $p
+        sd ${s}_t $b 0.26 "" $p
+        sd ${s}_a [expr {$yp + 1.9}] 0.26 $s.a $p
+        sd ${s}_b [expr {$yp + 2.5}] 0.26 $s.b $p
+        sd ${s}_c [expr {$yp + 3.1}] 0.26 $s.c $p
+        sd $out [expr {$yp + 3.7}] 0.26 $s.o $p
+        set g [expr {$ytp + 0.8}]
+        gt $bias $g 0.3 "" $p
+        track $g 0.3 "" [list $X $xe]
+        gt $ref [expr {$g + 0.7}] 0.3 "" $p
+        track [expr {$g + 0.7}] 0.3 "" [list $X $xe]
+        gt $sense [expr {$g + 1.4}] 0.3 $s.sn $p
+        gt ${s}_c [expr {$g + 2.1}] 0.3 $s.c $p
+    }
+    return [list $xe [expr {$ytp + 3.0}] $yn [expr {$ytn + 0.8}] $yp [expr {$ytp + 0.8}]]
+}
+
+# west columns
+set x 1.5
+foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
+set x 7.0
+foreach {n w} {fp 1.2 fn 1.2 dump 1.2 da 1.2 db 1.2 gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5 vbp 0.5 vrefp 0.5 vbrn 0.5} {
+    defcol $n $x $w
+    set x [expr {$x + 1.6}]
+}
+set xd [expr {$x + 1.0}]
+
+# east columns
+set xe0 250.0
+set x $xe0
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.8
+    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6
+    chop 0.5 2.8 chopb 0.5 2.8 vsink 0.5 2.8 vrefn 0.5 2.8 vbrp 0.5 2.8} {
+    defcol $n $x $w
+    set x [expr {$x + $p}]
+}
+set xr [expr {$x - 2.8 + 1.4}]
+
+proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
+
+# regn pair, side by side in one orientation
+set r [regulator n rx $xd 3.0 dx vrefn ox vbrp]
+set rxe [lindex $r 0]
+set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
+set rye [lindex $s 0]
+track [lindex $r 5] 0.3 vbrp [list $xd]
+track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
+set y [lindex $r 1]
+bridge rx.sn dx [expr {$y + 0.6}] 0.4
+bridge rx.o ox [expr {$y + 1.3}] 0.4
+bridge ry.sn dy [expr {$y + 2.0}] 0.4
+bridge ry.o oy [expr {$y + 2.7}] 0.4
+set rntop [expr {$y + 2.7}]
+
+# sinks x and y, common centroid between shorted dummies
+set y [above $rntop 2]
+set specs [list [list xyd0 nfet_01v8 0.5 10 2 vss vss vss]]
+set k 0
+foreach u {x y y x x y y x y x x y y x x y} {
+    lappend specs [list xy$k nfet_01v8 0.5 10 2 vss d$u vsink]
+    incr k
+}
+lappend specs [list xyd1 nfet_01v8 0.5 10 2 vss vss vss]
+place_row $xd $y 0.8 $specs
+set n3 [devnames $specs]
+foreach d $n3 {down $d e}
+foreach d {xyd0 xyd1} {down $d o; gshort $d}
+rail 2 vss $n3
+sd dx [expr {$y + 1.6}] 1.0 dx $n3
+sd dy [expr {$y + 3.1}] 1.0 dy $n3
+set g [expr {[rowtop $n3] + 0.9}]
+gt vsink $g 0.4 vsink $n3
+
+# sink choppers
+set y [above $g 1]
+set specs {
+    {xxp nfet_01v8 0.15 5 4 dx qp pg2b}
+    {xxn nfet_01v8 0.15 5 4 dx qn pg1b}
+    {xyn nfet_01v8 0.15 5 4 dy qn pg2b}
+    {xyp nfet_01v8 0.15 5 4 dy qp pg1b}
+}
+place_row [expr {$xd + 40}] $y 0.8 $specs
+set n2 [devnames $specs]
+rail 1 vss $n2
+sd dx [expr {$y + 1.6}] 0.8 dx $n2
+sd dy [expr {$y + 2.6}] 0.8 dy $n2
+sd qp [expr {$y + 3.6}] 0.8 qp $n2
+sd qn [expr {$y + 4.6}] 0.8 qn $n2
+set g [expr {[rowtop $n2] + 0.9}]
+gt pg2b $g 0.4 pg2b $n2
+gt pg1b [expr {$g + 0.7}] 0.4 pg1b $n2
+
+# nmos cascodes
+set y [above [expr {$g + 0.7}] 1]
+set specs {
+    {kp nfet_01v8 0.5 20 16 qp vctrlp gkp}
+    {kn nfet_01v8 0.5 20 16 qn vctrln gkn}
+}
+place_row [expr {$xd + 40}] $y 0.8 $specs
+set n1 [devnames $specs]
+rail 1 vss $n1
+sd qp [expr {$y + 1.6}] 1.0 qp $n1
+sd qn [expr {$y + 2.9}] 1.0 qn $n1
+sd vctrlp [expr {$y + 4.2}] 1.0 vctrlp $n1
+sd vctrln [expr {$y + 5.5}] 1.0 vctrln $n1
+set vcny [expr {$y + 5.5}]
+set g [expr {[rowtop $n1] + 0.9}]
+gt gkp $g 0.4 gkp $n1
+gt gkn [expr {$g + 0.7}] 0.4 gkn $n1
+set yn4 [above [expr {$g + 0.7}] 1]
+
+# phase logic, one stage per output; each stage's pmos sits over its nmos with the output column after it
+set stages {
+    {{n1b pfet_01v8 0.15 2 1 n1a vdd p2d} {n1a pfet_01v8 0.15 2 1 n1a p1 chopb}}
+    {{n1c nfet_01v8 0.15 0.65 1 p1 vss chopb} {n1d nfet_01v8 0.15 0.65 1 p1 vss p2d}} p1
+    {{i1p pfet_01v8 0.15 4 1 vdd p1x p1}} {{i1n nfet_01v8 0.15 2 1 vss p1x p1}} p1x
+    {{i2p pfet_01v8 0.15 12 1 vdd p1d p1x}} {{i2n nfet_01v8 0.15 6 1 vss p1d p1x}} p1d
+    {{i3p pfet_01v8 0.15 16 1 vdd p1bd p1d}} {{i3n nfet_01v8 0.15 8 1 vss p1bd p1d}} p1bd
+    {{d1p pfet_01v8 0.15 16 1 vdd pg1 p1x}} {{d1n nfet_01v8 0.15 8 1 vss pg1 p1x}} pg1
+    {{d3p pfet_01v8 0.15 4 1 vdd pg1b p1d}} {{d3n nfet_01v8 0.15 2 1 vss pg1b p1d}} pg1b
+    {{n2b pfet_01v8 0.15 2 1 n2a vdd p1d} {n2a pfet_01v8 0.15 2 1 n2a p2 chop}}
+    {{n2c nfet_01v8 0.15 0.65 1 p2 vss chop} {n2d nfet_01v8 0.15 0.65 1 p2 vss p1d}} p2
+    {{i4p pfet_01v8 0.15 4 1 vdd p2x p2}} {{i4n nfet_01v8 0.15 2 1 vss p2x p2}} p2x
+    {{i5p pfet_01v8 0.15 12 1 vdd p2d p2x}} {{i5n nfet_01v8 0.15 6 1 vss p2d p2x}} p2d
+    {{i6p pfet_01v8 0.15 16 1 vdd p2bd p2d}} {{i6n nfet_01v8 0.15 8 1 vss p2bd p2d}} p2bd
+    {{d2p pfet_01v8 0.15 16 1 vdd pg2 p2x}} {{d2n nfet_01v8 0.15 8 1 vss pg2 p2x}} pg2
+    {{d4p pfet_01v8 0.15 4 1 vdd pg2b p2d}} {{d4n nfet_01v8 0.15 2 1 vss pg2b p2d}} pg2b
+}
+
+# hand-over switches, nmos halves
+set ln {
+    {ta1n nfet_01v8_lvt 0.15 6 2 gcp oa p1d}
+    {ta2n nfet_01v8_lvt 0.15 6 2 gcn oa p2d}
+    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
+    {tb2n nfet_01v8_lvt 0.15 6 2 gcp ob p2d}
+}
+set rn {
+    {tx1n nfet_01v8_lvt 0.15 4 2 gkp ox p1d}
+    {tx2n nfet_01v8_lvt 0.15 4 2 gkn ox p2d}
+    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
+    {ty2n nfet_01v8_lvt 0.15 4 2 gkp oy p2d}
+}
+set x [place_row $xd $yn4 0.8 $ln]
+set x [expr {$x + 2.0}]
+set sx {}
+set n4 [devnames $ln]
+foreach {ps ns out} $stages {
+    lappend sx $x
+    set e [place_row $x $yn4 0.8 $ns]
+    lappend n4 {*}[devnames $ns]
+    defcol m.$out [expr {$e}] 0.4
+    set x [expr {$e + 0.8}]
+}
+set x [expr {$x + 1.2}]
+place_row $x $yn4 0.8 $rn
+lappend n4 {*}[devnames $rn]
+set ln [devnames $ln]
+set rn [devnames $rn]
+foreach d $n4 {if {$D($d,o) eq "vss"} {down $d o}; if {$D($d,e) eq "vss"} {down $d e}}
+rail 1 vss $n4
+foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $ln}
+foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $rn}
+foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
+set g [expr {[rowtop $n4] + 0.9}]
+gt p1d $g 0.3 m.p1d $n4
+gt p2d [expr {$g + 0.7}] 0.3 m.p2d $n4
+gt chopb [expr {$g + 1.4}] 0.3 chopb $n4
+gt chop [expr {$g + 2.1}] 0.3 chop $n4
+gt p1 [expr {$g + 2.8}] 0.3 m.p1 $n4
+gt p2 [expr {$g + 2.8}] 0.3 m.p2 $n4
+gt p1x [expr {$g + 3.5}] 0.3 m.p1x $n4
+gt p2x [expr {$g + 3.5}] 0.3 m.p2x $n4
+bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3
+bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3
+set yp4 [above [expr {$g + 4.9}] 1]
+
+# hand-over switches, pmos halves, and the pmos of the phase logic
+set lp {
+    {ta1p pfet_01v8_lvt 0.35 8 2 gcp oa p1bd}
+    {ta2p pfet_01v8_lvt 0.35 8 2 gcn oa p2bd}
+    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
+    {tb2p pfet_01v8_lvt 0.35 8 2 gcp ob p2bd}
+}
+set rp {
+    {tx1p pfet_01v8_lvt 0.35 10 4 gkp ox p1bd}
+    {tx2p pfet_01v8_lvt 0.35 10 4 gkn ox p2bd}
+    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
+    {ty2p pfet_01v8_lvt 0.35 10 4 gkp oy p2bd}
+}
+place_row $xd $yp4 0.8 $lp
+set p4 [devnames $lp]
+foreach {ps ns out} $stages x $sx {
+    place_row $x $yp4 0.8 $ps
+    lappend p4 {*}[devnames $ps]
+}
+place_row [expr {max($x, $D([lindex $rn 0],x0))}] $yp4 0.8 $rp
+set lp [devnames $lp]
+set rp [devnames $rp]
+lappend p4 {*}$rp
+well $p4
+foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
+rail 1 vdd $p4
+foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $lp}
+foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $rp}
+foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
+sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
+sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
+set g [expr {[rowtop $p4] + 0.9}]
+gt p1bd $g 0.3 m.p1bd $p4
+gt p2bd [expr {$g + 0.7}] 0.3 m.p2bd $p4
+gt p2d [expr {$g + 1.4}] 0.3 m.p2d $p4
+gt chopb [expr {$g + 2.1}] 0.3 chopb $p4
+gt chop [expr {$g + 2.8}] 0.3 chop $p4
+gt p1 [expr {$g + 3.5}] 0.3 m.p1 $p4
+gt p2 [expr {$g + 3.5}] 0.3 m.p2 $p4
+gt p1x [expr {$g + 4.2}] 0.3 m.p1x $p4
+gt p2x [expr {$g + 4.2}] 0.3 m.p2x $p4
+gt p1d [expr {$g + 4.9}] 0.3 m.p1d $p4
+bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
+bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
+set yp3 [above [expr {$g + 6.3}] 1]
+
+# pmos cascodes and the dump cascode
+set specs {
+    {cp pfet_01v8 0.18 25 32 fp vctrlp gcp}
+    {cn pfet_01v8 0.18 25 32 fn vctrln gcn}
+    {rc pfet_01v8 0.18 25 32 dump vss gr}
+}
+place_row [expr {$xd + 30}] $yp3 0.8 $specs
+set p3 [devnames $specs]
+well $p3
+rail 1 vdd $p3
+sd fp [expr {$yp3 + 1.9}] 1.0 fp $p3
+sd fn [expr {$yp3 + 3.2}] 1.0 fn $p3
+sd dump [expr {$yp3 + 4.5}] 1.0 dump $p3
+sd vss [expr {$yp3 + 5.8}] 1.0 vss $p3
+sd vctrlp [expr {$yp3 + 7.1}] 1.0 vctrlp $p3
+sd vctrln [expr {$yp3 + 8.4}] 1.0 vctrln $p3
+set fpy [expr {$yp3 + 1.9}]
+set vcpy [expr {$yp3 + 7.1}]
+set g [expr {[rowtop $p3] + 0.9}]
+gt gcp $g 0.4 gcp $p3
+gt gcn [expr {$g + 0.7}] 0.4 gcn $p3
+gt gr [expr {$g + 1.4}] 0.4 gr $p3
+set yp2 [above [expr {$g + 1.4}] 1]
+
+# source choppers, each side a matched pair, and the dump bias
+set specs {
+    {ap pfet_01v8 0.15 15 8 da fp pg2}
+    {an pfet_01v8 0.15 15 8 da fn pg1}
+    {bn pfet_01v8 0.15 15 8 db fn pg2}
+    {bp pfet_01v8 0.15 15 8 db fp pg1}
+    {rf pfet_01v8_lvt 2 10 4 vdd dump vbrp}
+}
+place_row [expr {$xd + 30}] $yp2 0.8 $specs
+set p2 [devnames $specs]
+well $p2
+down rf e
+rail 1 vdd $p2
+sd da [expr {$yp2 + 1.9}] 1.0 da $p2
+sd db [expr {$yp2 + 3.2}] 1.0 db $p2
+sd fp [expr {$yp2 + 4.5}] 1.0 fp $p2
+sd fn [expr {$yp2 + 5.8}] 1.0 fn $p2
+sd dump [expr {$yp2 + 7.1}] 1.0 dump $p2
+set fny [expr {$yp2 + 5.8}]
+set g [expr {[rowtop $p2] + 0.9}]
+gt pg1 $g 0.4 pg1 $p2
+gt pg2 [expr {$g + 0.7}] 0.4 pg2 $p2
+gt vbrp [expr {$g + 1.4}] 0.4 vbrp $p2
+set y [above [expr {$g + 1.4}] 2]
+
+# sources a and b in two rows of common-centroid units, the dump replica in the same units beside them
+set rows {{a b b a a b b a} {b a a b b a a b}}
+set p1 {}
+foreach order $rows r {0 1} {
+    set specs {}
+    for {set k 0} {$k < 8} {incr k} {lappend specs [list r$r$k pfet_01v8 1 20 8 vdd dump vbp]}
+    lappend specs [list sd${r}0 pfet_01v8 1 20 2 vdd vdd vdd]
+    set k 0
+    foreach u $order {
+        lappend specs [list s$r$k pfet_01v8 1 20 8 vdd d$u vbp]
+        incr k
+    }
+    lappend specs [list sd${r}1 pfet_01v8 1 20 2 vdd vdd vdd]
+    place_row $xd $y 0.8 $specs
+    set n [devnames $specs]
+    lappend p1 {*}$n
+    well $n
+    foreach d $n {down $d e}
+    foreach d [list sd${r}0 sd${r}1] {down $d o; gshort $d}
+    rail 2 vdd $n
+    sd da [expr {$y + 1.9}] 1.0 da $n
+    sd db [expr {$y + 3.2}] 1.0 db $n
+    sd dump [expr {$y + 4.5}] 1.0 dump $n
+    if {$r == 0} {set dumpy [expr {$y + 4.5}]}
+    set g [expr {[rowtop $n] + 0.9}]
+    gt vbp $g 0.4 vbp $n
+    set y [above $g 2]
+}
+
+# regulator exits
+set e [expr {$g + 0.8}]
+foreach {a b} {ra.sn da ra.o oa rb.sn db rb.o ob rr.sn dump rr.o gr} {
+    lappend exits $a $b $e
+    set e [expr {$e + 0.7}]
+}
+set y [expr {$e + 0.5}]
+
+# regp trio for sources a and b and the replica
+set r [regulator p ra $xd $y da vrefp oa vbrn]
+set s [regulator p rb [lindex $r 0] $y db vrefp ob vbrn]
+set t [regulator p rr [lindex $s 0] $y dump vrefp gr vbrn]
+set rre [lindex $t 0]
+track [lindex $r 3] 0.3 vbrn [list $xd]
+track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
+foreach {a b e} $exits {bridge $a $b $e 0.4}
+set ytop [expr {[lindex $r 1] + 1.0}]
+
+# pads
+proc pad {name idx x0 y0 x1 y1} {
+    rect metal3 $x0 $y0 $x1 $y1
+    box [i $x0] [i $y0] [i $x1] [i $y1]
+    label $name center metal3
+    port make $idx
+}
+
+proc stack {col y} {
+    global C
+    set x [lindex $C($col) 0]
+    tapcol $col $y 0.8
+    v2a [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    return $x
+}
+
+set ytop [expr {$ytop + 3.0}]
+set yc [expr {$ytop - 1.2}]
+set x [stack vdd $yc]
+pad vdd 1 [expr {$x - 2.2}] [expr {$ytop - 2.4}] [expr {$x + 2.2}] $ytop
+set x [stack vss 1.2]
+pad vss 2 0 0 [expr {$x + 2.9}] 2.4
+foreach {n k} {chop 3 chopb 4} {
+    set x [stack $n 1.2]
+    pad $n $k [expr {$x - 1.2}] 0 [expr {$x + 1.2}] 2.4
+}
+foreach {n k y} [list fp 5 $fpy fn 6 $fny dump 7 $dumpy] {
+    set x [stack $n $y]
+    pad $n $k 0 [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y + 1.2}]
+}
+foreach {n k y} [list vctrlp 8 $vcpy vctrln 9 $vcny] {
+    set x [stack $n $y]
+    pad $n $k [expr {$x - 1.0}] [expr {$y - 1.2}] $xr [expr {$y + 1.2}]
+}
+foreach {n k} {vsink 10 vrefn 13 vbrp 15} {
+    set x [stack $n $yc]
+    pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
+}
+set x [stack vbp $yc]
+pad vbp 11 [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
+
+# vrefp and vbrn jog east on met2 to pads clear of their neighbours
+foreach {n k px y} [list vrefp 12 [expr {$xd + 6}] [expr {$ytop - 1.0}] vbrn 14 [expr {$xd + 11}] [expr {$ytop - 1.8}]] {
+    set x [lindex $C($n) 0]
+    tapcol $n $y 0.4
+    hw metal2 $y $x $px 0.4
+    v2a [expr {$px - 0.35}] [expr {$y - 0.35}] [expr {$px + 0.35}] [expr {$y + 0.35}]
+    pad $n $k [expr {$px - 1.2}] [expr {$ytop - 2.4}] [expr {$px + 1.2}] $ytop
+}
+
+drawcols
+
+select top cell
+puts "out bbox [box values]"
+writeall force
+quit -noprompt
