@@ -409,14 +409,15 @@ proc regulator {kind s X Y sense ref out bias} {
 set x 1.5
 foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
 set x 7.0
-foreach {n w} {fp 1.2 fn 1.2 dump 1.2 da 1.2 db 1.2 gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5 vbp 0.5 vrefp 0.5 vbrn 0.5} {
+foreach {n w p} {fp 1.2 1.6 fn 1.2 1.6 dump 1.2 1.6 da 1.2 1.6 db 1.2 1.6 gr 0.5 1.6 oa 0.5 1.6 ob 0.5 1.6
+    gcp 0.5 1.6 gcn 0.5 1.6 pg1 0.5 1.6 pg2 0.5 2.8 vbp 0.5 2.8 vrefp 0.5 2.8 vbrn 0.5 2.8} {
     defcol $n $x $w
-    set x [expr {$x + 1.6}]
+    set x [expr {$x + $p}]
 }
-set xd [expr {$x + 1.0}]
+set xd [expr {$x - 1.0}]
 
 # east columns
-set xe0 250.0
+set xe0 258.0
 set x $xe0
 foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.8
     gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6
@@ -428,10 +429,11 @@ set xr [expr {$x - 2.8 + 1.4}]
 
 proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
-# regn pair, side by side in one orientation
-set r [regulator n rx $xd 3.0 dx vrefn ox vbrp]
+# regn pair, side by side in one orientation, over an empty strip kept for larger regulator devices
+set room 22.0
+set r [regulator n rx $xd [expr {3.0 + $room}] dx vrefn ox vbrp]
 set rxe [lindex $r 0]
-set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
+set s [regulator n ry $rxe [expr {3.0 + $room}] dy vrefn oy vbrp]
 set rye [lindex $s 0]
 track [lindex $r 5] 0.3 vbrp [list $xd]
 track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
@@ -464,18 +466,18 @@ gt vsink $g 0.4 vsink $n3
 # sink choppers
 set y [above $g 1]
 set specs {
-    {xxp nfet_01v8 0.15 5 4 dx qp pg2b}
-    {xxn nfet_01v8 0.15 5 4 dx qn pg1b}
-    {xyn nfet_01v8 0.15 5 4 dy qn pg2b}
-    {xyp nfet_01v8 0.15 5 4 dy qp pg1b}
+    {xxp nfet_01v8 0.15 10 2 dx qp pg2b}
+    {xxn nfet_01v8 0.15 10 2 dx qn pg1b}
+    {xyn nfet_01v8 0.15 10 2 dy qn pg2b}
+    {xyp nfet_01v8 0.15 10 2 dy qp pg1b}
 }
 place_row [expr {$xd + 40}] $y 0.8 $specs
 set n2 [devnames $specs]
 rail 1 vss $n2
-sd dx [expr {$y + 1.6}] 0.8 dx $n2
-sd dy [expr {$y + 2.6}] 0.8 dy $n2
-sd qp [expr {$y + 3.6}] 0.8 qp $n2
-sd qn [expr {$y + 4.6}] 0.8 qn $n2
+sd dx [expr {$y + 1.9}] 1.0 dx $n2
+sd dy [expr {$y + 3.2}] 1.0 dy $n2
+sd qp [expr {$y + 4.5}] 1.0 qp $n2
+sd qn [expr {$y + 5.8}] 1.0 qn $n2
 set g [expr {[rowtop $n2] + 0.9}]
 gt pg2b $g 0.4 pg2b $n2
 gt pg1b [expr {$g + 0.7}] 0.4 pg1b $n2
@@ -663,7 +665,7 @@ set y [above [expr {$g + 1.4}] 2]
 set rows {{a b b a a b b a} {b a a b b a a b}}
 set p1 {}
 foreach order $rows r {0 1} {
-    set specs {}
+    set specs [list [list sd${r}2 pfet_01v8 1 20 2 vdd vdd vdd]]
     for {set k 0} {$k < 8} {incr k} {lappend specs [list r$r$k pfet_01v8 1 20 8 vdd dump vbp]}
     lappend specs [list sd${r}0 pfet_01v8 1 20 2 vdd vdd vdd]
     set k 0
@@ -677,7 +679,7 @@ foreach order $rows r {0 1} {
     lappend p1 {*}$n
     well $n
     foreach d $n {down $d e}
-    foreach d [list sd${r}0 sd${r}1] {down $d o; gshort $d}
+    foreach d [list sd${r}0 sd${r}1 sd${r}2] {down $d o; gshort $d}
     rail 2 vdd $n
     sd da [expr {$y + 1.9}] 1.0 da $n
     sd db [expr {$y + 3.2}] 1.0 db $n
@@ -696,7 +698,7 @@ foreach {a b} {ra.sn da ra.o oa rb.sn db rb.o ob rr.sn dump rr.o gr} {
 }
 set y [expr {$e + 0.5}]
 
-# regp trio for sources a and b and the replica
+# regp trio for sources a and b and the replica, under an empty strip kept for larger regulator devices
 set r [regulator p ra $xd $y da vrefp oa vbrn]
 set s [regulator p rb [lindex $r 0] $y db vrefp ob vbrn]
 set t [regulator p rr [lindex $s 0] $y dump vrefp gr vbrn]
@@ -704,7 +706,7 @@ set rre [lindex $t 0]
 track [lindex $r 3] 0.3 vbrn [list $xd]
 track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
 foreach {a b e} $exits {bridge $a $b $e 0.4}
-set ytop [expr {[lindex $r 1] + 1.0}]
+set ytop [expr {[lindex $r 1] + 1.0 + $room}]
 
 # pads
 proc pad {name idx x0 y0 x1 y1} {
@@ -744,16 +746,9 @@ foreach {n k} {vsink 10 vrefn 13 vbrp 15} {
     set x [stack $n $yc]
     pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
 }
-set x [stack vbp $yc]
-pad vbp 11 [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
-
-# vrefp and vbrn jog east on met2 to pads clear of their neighbours
-foreach {n k px y} [list vrefp 12 [expr {$xd + 6}] [expr {$ytop - 1.0}] vbrn 14 [expr {$xd + 11}] [expr {$ytop - 1.8}]] {
-    set x [lindex $C($n) 0]
-    tapcol $n $y 0.4
-    hw metal2 $y $x $px 0.4
-    v2a [expr {$px - 0.35}] [expr {$y - 0.35}] [expr {$px + 0.35}] [expr {$y + 0.35}]
-    pad $n $k [expr {$px - 1.2}] [expr {$ytop - 2.4}] [expr {$px + 1.2}] $ytop
+foreach {n k} {vbp 11 vrefp 12 vbrn 14} {
+    set x [stack $n $yc]
+    pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
 }
 
 drawcols
