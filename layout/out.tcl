@@ -444,7 +444,7 @@ bridge ry.sn dy [expr {$y + 2.0}] 0.4
 bridge ry.o oy [expr {$y + 2.7}] 0.4
 set rntop [expr {$y + 2.7}]
 
-# sinks x and y, common centroid between shorted dummies
+# nmos row: sinks x and y in common centroid between shorted dummies, sink choppers, nmos cascodes
 set y [above $rntop 2]
 set specs [list [list xyd0 nfet_01v8 0.5 10 2 vss vss vss]]
 set k 0
@@ -453,53 +453,40 @@ foreach u {x y y x x y y x y x x y y x x y} {
     incr k
 }
 lappend specs [list xyd1 nfet_01v8 0.5 10 2 vss vss vss]
-place_row $xd $y 0.8 $specs
+set x [place_row $xd $y 0.8 $specs]
 set n3 [devnames $specs]
 foreach d $n3 {down $d e}
 foreach d {xyd0 xyd1} {down $d o; gshort $d}
-rail 2 vss $n3
-sd dx [expr {$y + 1.6}] 1.0 dx $n3
-sd dy [expr {$y + 3.1}] 1.0 dy $n3
-set g [expr {[rowtop $n3] + 0.9}]
-gt vsink $g 0.4 vsink $n3
-
-# sink choppers
-set y [above $g 1]
 set specs {
     {xxp nfet_01v8 0.15 10 2 dx qp pg2b}
     {xxn nfet_01v8 0.15 10 2 dx qn pg1b}
     {xyn nfet_01v8 0.15 10 2 dy qn pg2b}
     {xyp nfet_01v8 0.15 10 2 dy qp pg1b}
 }
-place_row [expr {$xd + 40}] $y 0.8 $specs
+set x [place_row [expr {$x + 2.0}] $y 0.8 $specs]
 set n2 [devnames $specs]
-rail 1 vss $n2
-sd dx [expr {$y + 1.9}] 1.0 dx $n2
-sd dy [expr {$y + 3.2}] 1.0 dy $n2
-sd qp [expr {$y + 4.5}] 1.0 qp $n2
-sd qn [expr {$y + 5.8}] 1.0 qn $n2
-set g [expr {[rowtop $n2] + 0.9}]
-gt pg2b $g 0.4 pg2b $n2
-gt pg1b [expr {$g + 0.7}] 0.4 pg1b $n2
-
-# nmos cascodes
-set y [above [expr {$g + 0.7}] 1]
 set specs {
     {kp nfet_01v8 0.5 20 16 qp vctrlp gkp}
     {kn nfet_01v8 0.5 20 16 qn vctrln gkn}
 }
-place_row [expr {$xd + 40}] $y 0.8 $specs
+place_row [expr {$x + 2.0}] $y 0.8 $specs
 set n1 [devnames $specs]
-rail 1 vss $n1
-sd qp [expr {$y + 1.6}] 1.0 qp $n1
-sd qn [expr {$y + 2.9}] 1.0 qn $n1
-sd vctrlp [expr {$y + 4.2}] 1.0 vctrlp $n1
-sd vctrln [expr {$y + 5.5}] 1.0 vctrln $n1
-set vcny [expr {$y + 5.5}]
-set g [expr {[rowtop $n1] + 0.9}]
-gt gkp $g 0.4 gkp $n1
-gt gkn [expr {$g + 0.7}] 0.4 gkn $n1
-set yn4 [above [expr {$g + 0.7}] 1]
+set nr [concat $n3 $n2 $n1]
+rail 2 vss $nr
+sd dx [expr {$y + 1.9}] 1.0 dx $nr
+sd dy [expr {$y + 3.2}] 1.0 dy $nr
+sd qp [expr {$y + 4.5}] 1.0 qp $nr
+sd qn [expr {$y + 5.8}] 1.0 qn $nr
+sd vctrlp [expr {$y + 7.1}] 1.0 vctrlp $nr
+sd vctrln [expr {$y + 8.4}] 1.0 vctrln $nr
+set vcny [expr {$y + 8.4}]
+set g [expr {[rowtop $nr] + 0.9}]
+gt vsink $g 0.4 vsink $nr
+gt pg2b [expr {$g + 0.7}] 0.4 pg2b $nr
+gt pg1b [expr {$g + 1.4}] 0.4 pg1b $nr
+gt gkp [expr {$g + 2.1}] 0.4 gkp $nr
+gt gkn [expr {$g + 2.8}] 0.4 gkn $nr
+set yn4 [above [expr {$g + 2.8}] 1]
 
 # phase logic, one stage per output; each stage's pmos sits over its nmos with the output column after it
 set stages {
@@ -612,54 +599,41 @@ bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
 bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
 set yp3 [above [expr {$g + 6.3}] 1]
 
-# pmos cascodes and the dump cascode
-set specs {
-    {cp pfet_01v8 0.18 25 32 fp vctrlp gcp}
-    {cn pfet_01v8 0.18 25 32 fn vctrln gcn}
-    {rc pfet_01v8 0.18 25 32 dump vss gr}
-}
-place_row [expr {$xd + 30}] $yp3 0.8 $specs
-set p3 [devnames $specs]
-well $p3
-rail 1 vdd $p3
-sd fp [expr {$yp3 + 1.9}] 1.0 fp $p3
-sd fn [expr {$yp3 + 3.2}] 1.0 fn $p3
-sd dump [expr {$yp3 + 4.5}] 1.0 dump $p3
-sd vss [expr {$yp3 + 5.8}] 1.0 vss $p3
-sd vctrlp [expr {$yp3 + 7.1}] 1.0 vctrlp $p3
-sd vctrln [expr {$yp3 + 8.4}] 1.0 vctrln $p3
-set fpy [expr {$yp3 + 1.9}]
-set vcpy [expr {$yp3 + 7.1}]
-set g [expr {[rowtop $p3] + 0.9}]
-gt gcp $g 0.4 gcp $p3
-gt gcn [expr {$g + 0.7}] 0.4 gcn $p3
-gt gr [expr {$g + 1.4}] 0.4 gr $p3
-set yp2 [above [expr {$g + 1.4}] 1]
-
-# source choppers, each side a matched pair, and the dump bias
+# pmos row: source choppers, each side a matched pair, the dump bias, then the pmos cascodes and the dump cascode
 set specs {
     {ap pfet_01v8 0.15 15 8 da fp pg2}
     {an pfet_01v8 0.15 15 8 da fn pg1}
     {bn pfet_01v8 0.15 15 8 db fn pg2}
     {bp pfet_01v8 0.15 15 8 db fp pg1}
     {rf pfet_01v8_lvt 2 10 4 vdd dump vbrp}
+    {cp pfet_01v8 0.18 25 32 fp vctrlp gcp}
+    {cn pfet_01v8 0.18 25 32 fn vctrln gcn}
+    {rc pfet_01v8 0.18 25 32 dump vss gr}
 }
-place_row [expr {$xd + 30}] $yp2 0.8 $specs
-set p2 [devnames $specs]
-well $p2
+place_row [expr {$xd + 10}] $yp3 0.8 $specs
+set pr [devnames $specs]
+well $pr
 down rf e
-rail 1 vdd $p2
-sd da [expr {$yp2 + 1.9}] 1.0 da $p2
-sd db [expr {$yp2 + 3.2}] 1.0 db $p2
-sd fp [expr {$yp2 + 4.5}] 1.0 fp $p2
-sd fn [expr {$yp2 + 5.8}] 1.0 fn $p2
-sd dump [expr {$yp2 + 7.1}] 1.0 dump $p2
-set fny [expr {$yp2 + 5.8}]
-set g [expr {[rowtop $p2] + 0.9}]
-gt pg1 $g 0.4 pg1 $p2
-gt pg2 [expr {$g + 0.7}] 0.4 pg2 $p2
-gt vbrp [expr {$g + 1.4}] 0.4 vbrp $p2
-set y [above [expr {$g + 1.4}] 2]
+rail 1 vdd $pr
+sd fp [expr {$yp3 + 1.9}] 1.0 fp $pr
+sd da [expr {$yp3 + 3.2}] 1.0 da $pr
+sd db [expr {$yp3 + 4.5}] 1.0 db $pr
+sd fn [expr {$yp3 + 5.8}] 1.0 fn $pr
+sd dump [expr {$yp3 + 7.1}] 1.0 dump $pr
+sd vss [expr {$yp3 + 8.4}] 1.0 vss $pr
+sd vctrlp [expr {$yp3 + 9.7}] 1.0 vctrlp $pr
+sd vctrln [expr {$yp3 + 11.0}] 1.0 vctrln $pr
+set fpy [expr {$yp3 + 1.9}]
+set fny [expr {$yp3 + 5.8}]
+set vcpy [expr {$yp3 + 9.7}]
+set g [expr {[rowtop $pr] + 0.9}]
+gt pg1 $g 0.4 pg1 $pr
+gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
+gt gcp [expr {$g + 1.4}] 0.4 gcp $pr
+gt gcn [expr {$g + 2.1}] 0.4 gcn $pr
+gt gr [expr {$g + 2.8}] 0.4 gr $pr
+gt vbrp [expr {$g + 3.5}] 0.4 vbrp $pr
+set y [above [expr {$g + 3.5}] 2]
 
 # sources a and b in two rows of common-centroid units, the dump replica in the same units beside them
 set rows {{a b b a a b b a} {b a a b b a a b}}
