@@ -416,12 +416,16 @@ foreach {n w p} {fp 1.2 1.6 fn 1.2 1.6 dump 1.2 1.6 da 1.2 1.6 db 1.2 1.6 gr 0.5
 }
 set xd [expr {$x - 1.0}]
 
-# east columns
-set xe0 258.0
-set x $xe0
-foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.8
-    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6
-    chop 0.5 2.8 chopb 0.5 2.8 vsink 0.5 2.8 vrefn 0.5 2.8 vbrp 0.5 2.8} {
+# columns east of the nmos and logic rows, which end near x = 156
+set x 160.0
+foreach {n w p} {qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6 gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
+    defcol $n $x $w
+    set x [expr {$x + $p}]
+}
+
+# east columns, clear of the source rows
+set x 258.0
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 2.0 chop 0.5 2.8 chopb 0.5 2.8 vsink 0.5 2.8 vrefn 0.5 2.8 vbrp 0.5 2.8} {
     defcol $n $x $w
     set x [expr {$x + $p}]
 }
