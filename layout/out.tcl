@@ -405,39 +405,34 @@ proc regulator {kind s X Y sense ref out bias} {
     return [list $xe [expr {$ytp + 3.0}] $yn [expr {$ytn + 0.8}] $yp [expr {$ytp + 0.8}]]
 }
 
-# west columns
+# west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
+# and chop and chopb share x with vbp and vrefp, which only run north of them
 set x 1.5
 foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
 set x 7.0
-foreach {n w p} {fp 1.2 1.6 fn 1.2 1.6 dump 1.2 1.6 da 1.2 1.6 db 1.2 1.6 gr 0.5 1.6 oa 0.5 1.6 ob 0.5 1.6
-    gcp 0.5 1.6 gcn 0.5 1.6 pg1 0.5 1.6 pg2 0.5 2.8 vbp 0.5 2.8 vrefp 0.5 2.8 vbrn 0.5 2.8} {
+foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 dump 1.2 vsink 0.5 da 1.2 vrefn 0.5 db 1.2 vbrp 0.5
+    gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5} {
     defcol $n $x $w
-    set x [expr {$x + $p}]
+    set x [expr {$x + 1.4}]
 }
-set xd [expr {$x - 1.0}]
+defcol chop [lindex $C(vbp) 0] 0.5
+defcol chopb [lindex $C(vrefp) 0] 0.5
+set xd [expr {$x + 0.4}]
 
-# columns east of the nmos and logic rows, which end near x = 156
+# columns east of the nmos, logic and cascode rows, which end near x = 155
 set x 160.0
-foreach {n w p} {qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6 gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
+    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
     defcol $n $x $w
     set x [expr {$x + $p}]
 }
-
-# east columns, clear of the source rows
-set x 258.0
-foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 2.0 chop 0.5 2.8 chopb 0.5 2.8 vsink 0.5 2.8 vrefn 0.5 2.8 vbrp 0.5 2.8} {
-    defcol $n $x $w
-    set x [expr {$x + $p}]
-}
-set xr [expr {$x - 2.8 + 1.4}]
 
 proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
-# regn pair, side by side in one orientation, over an empty strip kept for larger regulator devices
-set room 22.0
-set r [regulator n rx $xd [expr {3.0 + $room}] dx vrefn ox vbrp]
+# regn pair, side by side in one orientation; the area east of them is kept empty for larger regulator devices
+set r [regulator n rx $xd 3.0 dx vrefn ox vbrp]
 set rxe [lindex $r 0]
-set s [regulator n ry $rxe [expr {3.0 + $room}] dy vrefn oy vbrp]
+set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
 set rye [lindex $s 0]
 track [lindex $r 5] 0.3 vbrp [list $xd]
 track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
@@ -684,7 +679,11 @@ set rre [lindex $t 0]
 track [lindex $r 3] 0.3 vbrn [list $xd]
 track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
 foreach {a b e} $exits {bridge $a $b $e 0.4}
+set room 22.0
 set ytop [expr {[lindex $r 1] + 1.0 + $room}]
+set xs {}
+foreach k [array names D *,x1] {lappend xs $D($k)}
+set xr [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
 
 # pads
 proc pad {name idx x0 y0 x1 y1} {
@@ -705,7 +704,7 @@ proc stack {col y} {
 set ytop [expr {$ytop + 3.0}]
 set yc [expr {$ytop - 1.2}]
 set x [stack vdd $yc]
-pad vdd 1 [expr {$x - 2.2}] [expr {$ytop - 2.4}] [expr {$x + 2.2}] $ytop
+pad vdd 1 [expr {$x - 3.9}] [expr {$ytop - 2.4}] [expr {$x + 0.5}] $ytop
 set x [stack vss 1.2]
 pad vss 2 0 0 [expr {$x + 2.9}] 2.4
 foreach {n k} {chop 3 chopb 4} {
@@ -720,11 +719,7 @@ foreach {n k y} [list vctrlp 8 $vcpy vctrln 9 $vcny] {
     set x [stack $n $y]
     pad $n $k [expr {$x - 1.0}] [expr {$y - 1.2}] $xr [expr {$y + 1.2}]
 }
-foreach {n k} {vsink 10 vrefn 13 vbrp 15} {
-    set x [stack $n $yc]
-    pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
-}
-foreach {n k} {vbp 11 vrefp 12 vbrn 14} {
+foreach {n k} {vsink 10 vbp 11 vrefp 12 vrefn 13 vbrn 14 vbrp 15} {
     set x [stack $n $yc]
     pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
 }
