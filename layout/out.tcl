@@ -693,30 +693,30 @@ proc pad {name idx x0 y0 x1 y1} {
     port make $idx
 }
 
-proc stack {col y} {
+proc stack {col y {a 0.9}} {
     global C
     set x [lindex $C($col) 0]
-    tapcol $col $y 0.8
-    v2a [expr {$x - 0.4}] [expr {$y - 0.4}] [expr {$x + 0.4}] [expr {$y + 0.4}]
+    tapcol $col $y $a
+    v2a [expr {$x - $a / 2.0}] [expr {$y - $a / 2.0}] [expr {$x + $a / 2.0}] [expr {$y + $a / 2.0}]
     return $x
 }
 
 set ytop [expr {$ytop + 3.0}]
 set yc [expr {$ytop - 1.2}]
-set x [stack vdd $yc]
+set x [stack vdd $yc 1.8]
 pad vdd 1 [expr {$x - 3.9}] [expr {$ytop - 2.4}] [expr {$x + 0.5}] $ytop
-set x [stack vss 1.2]
+set x [stack vss 1.2 1.8]
 pad vss 2 0 0 [expr {$x + 2.9}] 2.4
 foreach {n k} {chop 3 chopb 4} {
     set x [stack $n 1.2]
     pad $n $k [expr {$x - 1.2}] 0 [expr {$x + 1.2}] 2.4
 }
 foreach {n k y} [list fp 5 $fpy fn 6 $fny dump 7 $dumpy] {
-    set x [stack $n $y]
+    set x [stack $n $y 1.0]
     pad $n $k 0 [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y + 1.2}]
 }
 foreach {n k y} [list vctrlp 8 $vcpy vctrln 9 $vcny] {
-    set x [stack $n $y]
+    set x [stack $n $y 1.0]
     pad $n $k [expr {$x - 1.0}] [expr {$y - 1.2}] $xr [expr {$y + 1.2}]
 }
 foreach {n k} {vsink 10 vbp 11 vrefp 12 vrefn 13 vbrn 14 vbrp 15} {
