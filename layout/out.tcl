@@ -419,8 +419,8 @@ defcol chop [lindex $C(vbp) 0] 0.5
 defcol chopb [lindex $C(vrefp) 0] 0.5
 set xd [expr {$x + 0.4}]
 
-# columns east of the nmos, logic and cascode rows, which end near x = 155
-set x 160.0
+# columns east of the nmos, logic and cascode rows, which end near x = 167
+set x 170.5
 foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
     gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
     defcol $n $x $w
@@ -443,7 +443,8 @@ bridge ry.sn dy [expr {$y + 2.0}] 0.4
 bridge ry.o oy [expr {$y + 2.7}] 0.4
 set rntop [expr {$y + 2.7}]
 
-# nmos row: sinks x and y in common centroid between shorted dummies, sink choppers, nmos cascodes
+# nmos row: sinks x and y in common centroid between shorted dummies, then the sink choppers and the nmos
+# cascodes, each pair in common centroid
 set y [above $rntop 2]
 set specs [list [list xyd0 nfet_01v8 0.5 10 2 vss vss vss]]
 set k 0
@@ -457,16 +458,22 @@ set n3 [devnames $specs]
 foreach d $n3 {down $d e}
 foreach d {xyd0 xyd1} {down $d o; gshort $d}
 set specs {
-    {xxp nfet_01v8 0.15 10 2 dx qp pg2b}
-    {xxn nfet_01v8 0.15 10 2 dx qn pg1b}
-    {xyn nfet_01v8 0.15 10 2 dy qn pg2b}
-    {xyp nfet_01v8 0.15 10 2 dy qp pg1b}
+    {xxp1 nfet_01v8 0.15 10 1 dx qp pg2b}
+    {xxn1 nfet_01v8 0.15 10 1 dx qn pg1b}
+    {xxn2 nfet_01v8 0.15 10 1 dx qn pg1b}
+    {xxp2 nfet_01v8 0.15 10 1 dx qp pg2b}
+    {xyn1 nfet_01v8 0.15 10 1 dy qn pg2b}
+    {xyp1 nfet_01v8 0.15 10 1 dy qp pg1b}
+    {xyp2 nfet_01v8 0.15 10 1 dy qp pg1b}
+    {xyn2 nfet_01v8 0.15 10 1 dy qn pg2b}
 }
 set x [place_row [expr {$x + 2.0}] $y 0.8 $specs]
 set n2 [devnames $specs]
 set specs {
-    {kp nfet_01v8 0.5 20 16 qp vctrlp gkp}
-    {kn nfet_01v8 0.5 20 16 qn vctrln gkn}
+    {kp1 nfet_01v8 0.5 20 8 qp vctrlp gkp}
+    {kn1 nfet_01v8 0.5 20 8 qn vctrln gkn}
+    {kn2 nfet_01v8 0.5 20 8 qn vctrln gkn}
+    {kp2 nfet_01v8 0.5 20 8 qp vctrlp gkp}
 }
 place_row [expr {$x + 2.0}] $y 0.8 $specs
 set n1 [devnames $specs]
@@ -598,15 +605,22 @@ bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
 bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
 set yp3 [above [expr {$g + 6.3}] 1]
 
-# pmos row: source choppers, each side a matched pair, the dump bias, then the pmos cascodes and the dump cascode
+# pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
+# and the dump cascode
 set specs {
-    {ap pfet_01v8 0.15 15 8 da fp pg2}
-    {an pfet_01v8 0.15 15 8 da fn pg1}
-    {bn pfet_01v8 0.15 15 8 db fn pg2}
-    {bp pfet_01v8 0.15 15 8 db fp pg1}
+    {ap1 pfet_01v8 0.15 15 4 da fp pg2}
+    {an1 pfet_01v8 0.15 15 4 da fn pg1}
+    {an2 pfet_01v8 0.15 15 4 da fn pg1}
+    {ap2 pfet_01v8 0.15 15 4 da fp pg2}
+    {bn1 pfet_01v8 0.15 15 4 db fn pg2}
+    {bp1 pfet_01v8 0.15 15 4 db fp pg1}
+    {bp2 pfet_01v8 0.15 15 4 db fp pg1}
+    {bn2 pfet_01v8 0.15 15 4 db fn pg2}
     {rf pfet_01v8_lvt 2 10 4 vdd dump vbrp}
-    {cp pfet_01v8 0.18 25 32 fp vctrlp gcp}
-    {cn pfet_01v8 0.18 25 32 fn vctrln gcn}
+    {cp1 pfet_01v8 0.18 25 16 fp vctrlp gcp}
+    {cn1 pfet_01v8 0.18 25 16 fn vctrln gcn}
+    {cn2 pfet_01v8 0.18 25 16 fn vctrln gcn}
+    {cp2 pfet_01v8 0.18 25 16 fp vctrlp gcp}
     {rc pfet_01v8 0.18 25 32 dump vss gr}
 }
 place_row [expr {$xd + 10}] $yp3 0.8 $specs
