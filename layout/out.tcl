@@ -291,7 +291,7 @@ proc well {devs} {
 
 proc dn {devs par} {foreach n $devs {down $n $par}}
 
-# regulator, nmos row below pmos row; local columns on its west side
+# regulator, nmos row below pmos row, matched pairs in common centroid; local columns on its west side
 proc regulator {kind s X Y sense ref out bias} {
     global D C
     set k 0
@@ -306,35 +306,49 @@ proc regulator {kind s X Y sense ref out bias} {
         set nm [list \
             [list ${s}ks nfet_01v8 2 1 1 $k vss $bias] \
             [list ${s}t nfet_01v8 2 4 8 vss ${s}_t $bias] \
-            [list ${s}i1 nfet_01v8 0.5 6 1 ${s}_t ${s}_a $sense] \
-            [list ${s}i2 nfet_01v8 0.5 6 1 ${s}_t ${s}_b $ref] \
+            [list ${s}i1a nfet_01v8 0.5 3 1 ${s}_t ${s}_a $sense] \
+            [list ${s}i2a nfet_01v8 0.5 3 1 ${s}_t ${s}_b $ref] \
+            [list ${s}i2b nfet_01v8 0.5 3 1 ${s}_t ${s}_b $ref] \
+            [list ${s}i1b nfet_01v8 0.5 3 1 ${s}_t ${s}_a $sense] \
             [list ${s}mc nfet_01v8 1.5 4.5 1 ${s}_c vss ${s}_c] \
             [list ${s}mo nfet_01v8 1.5 4.5 1 $out vss ${s}_c]]
         set pm [list \
-            [list ${s}la pfet_01v8_lvt 0.5 6 2 ${s}_a vdd ${s}_a] \
-            [list ${s}lb pfet_01v8_lvt 0.5 6 2 ${s}_b vdd ${s}_b] \
-            [list ${s}ma pfet_01v8_lvt 0.5 6 1 ${s}_c vdd ${s}_a] \
-            [list ${s}mb pfet_01v8_lvt 0.5 6 1 ${s}_m vdd ${s}_b] \
+            [list ${s}la1 pfet_01v8_lvt 0.5 6 1 ${s}_a vdd ${s}_a] \
+            [list ${s}lb1 pfet_01v8_lvt 0.5 6 1 ${s}_b vdd ${s}_b] \
+            [list ${s}lb2 pfet_01v8_lvt 0.5 6 1 ${s}_b vdd ${s}_b] \
+            [list ${s}la2 pfet_01v8_lvt 0.5 6 1 ${s}_a vdd ${s}_a] \
+            [list ${s}ma1 pfet_01v8_lvt 0.5 3 1 ${s}_c vdd ${s}_a] \
+            [list ${s}mb1 pfet_01v8_lvt 0.5 3 1 ${s}_m vdd ${s}_b] \
+            [list ${s}mb2 pfet_01v8_lvt 0.5 3 1 ${s}_m vdd ${s}_b] \
+            [list ${s}ma2 pfet_01v8_lvt 0.5 3 1 ${s}_c vdd ${s}_a] \
             [list ${s}mk pfet_01v8_lvt 0.5 6 4 ${s}_m $out $k] \
             [list ${s}kd pfet_01v8_lvt 1.5 0.5 1 $k vdd $k] \
             [list ${s}kc pfet_01v8 10 6 2 vdd vdd $k]]
     } else {
         set k ${s}_nk
         set nm [list \
-            [list ${s}la nfet_01v8 1 6 4 ${s}_a vss ${s}_a] \
-            [list ${s}lb nfet_01v8 1 6 4 ${s}_b vss ${s}_b] \
-            [list ${s}ma nfet_01v8 1 6 3 ${s}_c vss ${s}_a] \
-            [list ${s}mo nfet_01v8 1 6 3 ${s}_m vss ${s}_b] \
+            [list ${s}la1 nfet_01v8 1 6 2 ${s}_a vss ${s}_a] \
+            [list ${s}lb1 nfet_01v8 1 6 2 ${s}_b vss ${s}_b] \
+            [list ${s}lb2 nfet_01v8 1 6 2 ${s}_b vss ${s}_b] \
+            [list ${s}la2 nfet_01v8 1 6 2 ${s}_a vss ${s}_a] \
+            [list ${s}ma1 nfet_01v8 1 4.5 2 ${s}_c vss ${s}_a] \
+            [list ${s}mo1 nfet_01v8 1 4.5 2 ${s}_m vss ${s}_b] \
+            [list ${s}mo2 nfet_01v8 1 4.5 2 ${s}_m vss ${s}_b] \
+            [list ${s}ma2 nfet_01v8 1 4.5 2 ${s}_c vss ${s}_a] \
             [list ${s}mk nfet_01v8 0.5 4.5 2 ${s}_m $out $k] \
             [list ${s}kd nfet_01v8 6 0.42 1 $k vss $k] \
             [list ${s}kc nfet_01v8 10 6 2 vss vss $k]]
         set pm [list \
             [list ${s}ks pfet_01v8_lvt 2 1 1 $k vdd $bias] \
             [list ${s}t pfet_01v8_lvt 2 4 12 vdd ${s}_t $bias] \
-            [list ${s}i1 pfet_01v8_lvt 0.5 5 4 ${s}_t ${s}_a $sense] \
-            [list ${s}i2 pfet_01v8_lvt 0.5 5 4 ${s}_t ${s}_b $ref] \
-            [list ${s}mc pfet_01v8_lvt 1 4.5 2 ${s}_c vdd ${s}_c] \
-            [list ${s}mp pfet_01v8_lvt 1 4.5 2 $out vdd ${s}_c]]
+            [list ${s}i1a pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_a $sense] \
+            [list ${s}i2a pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_b $ref] \
+            [list ${s}i2b pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_b $ref] \
+            [list ${s}i1b pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_a $sense] \
+            [list ${s}mc1 pfet_01v8_lvt 1 4.5 1 ${s}_c vdd ${s}_c] \
+            [list ${s}mp1 pfet_01v8_lvt 1 4.5 1 $out vdd ${s}_c] \
+            [list ${s}mp2 pfet_01v8_lvt 1 4.5 1 $out vdd ${s}_c] \
+            [list ${s}mc2 pfet_01v8_lvt 1 4.5 1 ${s}_c vdd ${s}_c]]
     }
     set xn [place_row $x0 $yn 0.8 $nm]
     set n [devnames $nm]
