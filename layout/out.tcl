@@ -707,7 +707,7 @@ set rre [lindex $t 0]
 track [lindex $r 3] 0.3 vbrn [list $xd]
 track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
 foreach {a b e} $exits {bridge $a $b $e 0.4}
-set room 22.0
+set room 26.0
 set ytop [expr {[lindex $r 1] + 1.0 + $room}]
 set xs {}
 foreach k [array names D *,x1] {lappend xs $D($k)}
