@@ -56,8 +56,8 @@ proc probe {cell type} {
     box -100000 -100000 100000 100000
     select area $dc
     set P($cell,dc) [select bbox]
-    set x0 [lindex $P($cell,dc) 0]
-    box $x0 -100000 [expr {$x0 + 34}] 100000
+    set x0 [expr {[lindex $P($cell,dc) 0] + 17}]
+    box [expr {$x0 - 4}] -100000 [expr {$x0 + 4}] 100000
     select area metal1
     set P($cell,s0) [select bbox]
     select clear
@@ -250,7 +250,7 @@ proc down {name par} {
 proc gshort {name} {
     global D
     set x [lindex $D($name,sx) 0]
-    rect metal1 [expr {$x - 0.115}] [expr {$D($name,sy1) - 0.2}] [expr {$D($name,bx0) + 0.1}] $D($name,gy1)
+    rect metal1 [expr {$x - 0.115}] [expr {$D($name,sy1) - 0.2}] [expr {max($D($name,bx0) + 0.1, $x + 0.17)}] $D($name,gy1)
 }
 
 proc place_row {x y gap specs} {
@@ -433,8 +433,8 @@ defcol chop [lindex $C(vbp) 0] 0.5
 defcol chopb [lindex $C(vrefp) 0] 0.5
 set xd [expr {$x + 0.4}]
 
-# columns east of the nmos, logic and cascode rows, which end near x = 167
-set x 170.5
+# columns east of the nmos, logic and cascode rows, which end near x = 181
+set x 184.5
 foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
     gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
     defcol $n $x $w
@@ -458,7 +458,7 @@ bridge ry.o oy [expr {$y + 2.7}] 0.4
 set rntop [expr {$y + 2.7}]
 
 # nmos row: sinks x and y in common centroid between shorted dummies, then the sink choppers and the nmos
-# cascodes, each pair in common centroid
+# cascodes, each pair in common centroid between shorted dummies
 set y [above $rntop 2]
 set specs [list [list xyd0 nfet_01v8 0.5 10 2 vss vss vss]]
 set k 0
@@ -472,6 +472,7 @@ set n3 [devnames $specs]
 foreach d $n3 {down $d e}
 foreach d {xyd0 xyd1} {down $d o; gshort $d}
 set specs {
+    {nd0 nfet_01v8 0.15 10 1 vss vss vss}
     {xxp1 nfet_01v8 0.15 10 1 dx qp pg2b}
     {xxn1 nfet_01v8 0.15 10 1 dx qn pg1b}
     {xxn2 nfet_01v8 0.15 10 1 dx qn pg1b}
@@ -480,18 +481,22 @@ set specs {
     {xyp1 nfet_01v8 0.15 10 1 dy qp pg1b}
     {xyp2 nfet_01v8 0.15 10 1 dy qp pg1b}
     {xyn2 nfet_01v8 0.15 10 1 dy qn pg2b}
+    {nd1 nfet_01v8 0.15 10 1 vss vss vss}
 }
 set x [place_row [expr {$x + 2.0}] $y 0.8 $specs]
 set n2 [devnames $specs]
 set specs {
+    {nd2 nfet_01v8 0.5 20 2 vss vss vss}
     {kp1 nfet_01v8 0.5 20 8 qp vctrlp gkp}
     {kn1 nfet_01v8 0.5 20 8 qn vctrln gkn}
     {kn2 nfet_01v8 0.5 20 8 qn vctrln gkn}
     {kp2 nfet_01v8 0.5 20 8 qp vctrlp gkp}
+    {nd3 nfet_01v8 0.5 20 2 vss vss vss}
 }
 place_row [expr {$x + 2.0}] $y 0.8 $specs
 set n1 [devnames $specs]
 set nr [concat $n3 $n2 $n1]
+foreach d {nd0 nd1 nd2 nd3} {down $d e; down $d o; gshort $d}
 rail 2 vss $nr
 sd dx [expr {$y + 1.9}] 1.0 dx $nr
 sd dy [expr {$y + 3.2}] 1.0 dy $nr
@@ -620,8 +625,9 @@ bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
 set yp3 [above [expr {$g + 6.3}] 1]
 
 # pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
-# and the dump cascode
+# and the dump cascode; shorted dummies close the groups, and the dump cascode closes the cascode group
 set specs {
+    {pd0 pfet_01v8 0.15 15 2 vdd vdd vdd}
     {ap1 pfet_01v8 0.15 15 4 da fp pg2}
     {an1 pfet_01v8 0.15 15 4 da fn pg1}
     {an2 pfet_01v8 0.15 15 4 da fn pg1}
@@ -630,7 +636,9 @@ set specs {
     {bp1 pfet_01v8 0.15 15 4 db fp pg1}
     {bp2 pfet_01v8 0.15 15 4 db fp pg1}
     {bn2 pfet_01v8 0.15 15 4 db fn pg2}
+    {pd1 pfet_01v8 0.15 15 2 vdd vdd vdd}
     {rf pfet_01v8_lvt 2 10 4 vdd dump vbrp}
+    {pd2 pfet_01v8 0.18 25 2 vdd vdd vdd}
     {cp1 pfet_01v8 0.18 25 16 fp vctrlp gcp}
     {cn1 pfet_01v8 0.18 25 16 fn vctrln gcn}
     {cn2 pfet_01v8 0.18 25 16 fn vctrln gcn}
@@ -650,6 +658,8 @@ sd dump [expr {$yp3 + 7.1}] 1.0 dump $pr
 sd vss [expr {$yp3 + 8.4}] 1.0 vss $pr
 sd vctrlp [expr {$yp3 + 9.7}] 1.0 vctrlp $pr
 sd vctrln [expr {$yp3 + 11.0}] 1.0 vctrln $pr
+foreach d {pd0 pd1 pd2} {gshort $d}
+sd vdd [expr {$yp3 + 12.3}] 1.0 vdd {pd0 pd1 pd2}
 set fpy [expr {$yp3 + 1.9}]
 set fny [expr {$yp3 + 5.8}]
 set vcpy [expr {$yp3 + 9.7}]
