@@ -79,7 +79,7 @@ proc dev {name type l fw nf x y e o g} {
     set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
     probe $cell $type
     select cell $name
-    # a lone short finger may get its gate contact at the bottom, so it is turned over
+    # turned over where the generator put the only gate contacts at the bottom
     set flip [expr {[llength $P($cell,pc)] == 0}]
     if {$flip} {upsidedown}
     move to [i $x] [i $y]
@@ -100,7 +100,6 @@ proc dev {name type l fw nf x y e o g} {
     set D($name,e) $e
     set D($name,o) $o
     set D($name,g) $g
-    set D($name,type) $type
     set first [expr {([lindex $P($cell,dc) 0] + 17) * $s}]
     set last [expr {([lindex $P($cell,dc) 2] - 17) * $s}]
     set pitch [expr {($last - $first) / $nf}]
@@ -289,11 +288,9 @@ proc well {devs} {
     rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
 }
 
-proc dn {devs par} {foreach n $devs {down $n $par}}
-
 # regulator, nmos row below pmos row, matched pairs in common centroid; local columns on its west side
 proc regulator {kind s X Y sense ref out bias} {
-    global D C
+    global D
     set k 0
     foreach n {a b c o k sn} {
         defcol $s.$n [expr {$X + 1.0 + 1.2 * $k}] 0.5
@@ -419,6 +416,9 @@ proc regulator {kind s X Y sense ref out bias} {
     return [list $xe [expr {$ytp + 3.0}] $yn [expr {$ytn + 0.8}] $yp [expr {$ytp + 0.8}]]
 }
 
+# bottom of a row whose rail of width w clears a track at y
+proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
+
 # west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
 # and chop and chopb share x with vbp and vrefp, which only run north of them
 set x 1.5
@@ -440,8 +440,6 @@ foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 
     defcol $n $x $w
     set x [expr {$x + $p}]
 }
-
-proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
 # regn pair, side by side in one orientation; the area east of them is kept empty for larger regulator devices
 set r [regulator n rx $xd 3.0 dx vrefn ox vbrp]
@@ -765,6 +763,6 @@ foreach {n k} {vsink 10 vbp 11 vrefp 12 vrefn 13 vbrn 14 vbrp 15} {
 drawcols
 
 select top cell
-puts "out bbox [box values]"
+cellname delete (UNNAMED)
 writeall force
 quit -noprompt
