@@ -1,0 +1,768 @@
+file mkdir build/layout
+cd build/layout
+file delete -force out.mag
+drc off
+snap internal
+load out
+
+proc i {v} {return [expr {round($v * 200.0)}]i}
+
+proc rect {layer x0 y0 x1 y1} {
+    box [i $x0] [i $y0] [i $x1] [i $y1]
+    paint $layer
+}
+
+proc hw {layer y x0 x1 w} {
+    rect $layer $x0 [expr {$y - $w / 2.0}] $x1 [expr {$y + $w / 2.0}]
+}
+
+proc vw {layer x y0 y1 w} {
+    rect $layer [expr {$x - $w / 2.0}] $y0 [expr {$x + $w / 2.0}] $y1
+}
+
+# one via1 with the wider enclosure on met1 vertically and on met2 horizontally
+proc v1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc v1a {x0 y0 x1 y1} {
+    rect metal1 $x0 $y0 $x1 $y1
+    rect metal2 $x0 $y0 $x1 $y1
+    rect via1 [expr {$x0 + 0.03}] [expr {$y0 + 0.03}] [expr {$x1 - 0.03}] [expr {$y1 - 0.03}]
+}
+
+proc v2a {x0 y0 x1 y1} {
+    rect metal2 $x0 $y0 $x1 $y1
+    rect metal3 $x0 $y0 $x1 $y1
+    rect via2 [expr {$x0 + 0.05}] [expr {$y0 + 0.05}] [expr {$x1 - 0.05}] [expr {$y1 - 0.05}]
+}
+
+# generated cells are probed once in their own coordinates (internal units)
+proc probe {cell type} {
+    global P
+    if {[info exists P($cell,bb)]} return
+    set dc [expr {[string match *pfet* $type] ? "pdiffc" : "ndiffc"}]
+    load $cell
+    select top cell
+    set P($cell,bb) [box values]
+    box -100000 0 100000 100000
+    select area polycont
+    set P($cell,pc) [select bbox]
+    box -100000 -100000 100000 0
+    select area polycont
+    set P($cell,pcb) [select bbox]
+    box -100000 -100000 100000 100000
+    select area $dc
+    set P($cell,dc) [select bbox]
+    set x0 [expr {[lindex $P($cell,dc) 0] + 17}]
+    box [expr {$x0 - 4}] -100000 [expr {$x0 + 4}] 100000
+    select area metal1
+    set P($cell,s0) [select bbox]
+    select clear
+    load out
+}
+
+# device with its bounding box at (x, y); e and o are the nets of its even and odd stripes
+proc dev {name type l fw nf x y e o g} {
+    global D P
+    set p [sky130::sky130_fd_pr__${type}_defaults]
+    dict set p w $fw
+    dict set p l $l
+    dict set p nf $nf
+    dict set p gtc 0
+    dict set p botc 0
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$p
+    select cell $name
+    set cell [lindex [lindex [lindex [what -list] 2] 0] 1]
+    probe $cell $type
+    select cell $name
+    # turned over where the generator put the only gate contacts at the bottom
+    set flip [expr {[llength $P($cell,pc)] == 0}]
+    if {$flip} {upsidedown}
+    move to [i $x] [i $y]
+    set s 0.005
+    lassign $P($cell,bb) lx0 ly0 lx1 ly1
+    set ox [expr {$x - $lx0 * $s}]
+    if {$flip} {
+        set oy [expr {$y + $ly1 * $s}]
+        set sg -1
+    } else {
+        set oy [expr {$y - $ly0 * $s}]
+        set sg 1
+    }
+    set D($name,x0) $x
+    set D($name,y0) $y
+    set D($name,x1) [expr {$x + ($lx1 - $lx0) * $s}]
+    set D($name,y1) [expr {$y + ($ly1 - $ly0) * $s}]
+    set D($name,e) $e
+    set D($name,o) $o
+    set D($name,g) $g
+    set first [expr {([lindex $P($cell,dc) 0] + 17) * $s}]
+    set last [expr {([lindex $P($cell,dc) 2] - 17) * $s}]
+    set pitch [expr {($last - $first) / $nf}]
+    set sx {}
+    for {set k 0} {$k <= $nf} {incr k} {lappend sx [expr {$ox + $first + $k * $pitch}]}
+    set D($name,sx) $sx
+    set a [expr {$oy + $sg * [lindex $P($cell,s0) 1] * $s}]
+    set b [expr {$oy + $sg * [lindex $P($cell,s0) 3] * $s}]
+    set D($name,sy0) [expr {min($a, $b)}]
+    set D($name,sy1) [expr {max($a, $b)}]
+
+    # gate bar over the top contacts, and poly joining the fingers where contacts alternate
+    if {$flip} {
+        set pcl [expr {-[lindex $P($cell,pcb) 3]}]
+        set pch [expr {-[lindex $P($cell,pcb) 1]}]
+    } else {
+        set pcl [lindex $P($cell,pc) 1]
+        set pch [lindex $P($cell,pc) 3]
+    }
+    set gy0 [expr {$oy + ($pcl - 6) * $s}]
+    set gy1 [expr {$oy + ($pch + 6) * $s}]
+    set gx0 [expr {$first + $pitch / 2.0 + $ox}]
+    set gx1 [expr {$last - $pitch / 2.0 + $ox}]
+    set h [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set bx0 [expr {$gx0 - $h}]
+    set bx1 [expr {$gx1 + $h}]
+    if {$bx1 - $bx0 < 0.6} {
+        set bx0 [expr {($gx0 + $gx1) / 2.0 - 0.3}]
+        set bx1 [expr {($gx0 + $gx1) / 2.0 + 0.3}]
+    }
+    rect metal1 $bx0 $gy0 $bx1 $gy1
+    if {$l < 0.3 && $nf > 1} {
+        rect poly [expr {$gx0 - $l / 2.0}] [expr {$oy + $fw / 2.0 + 0.13}] \
+            [expr {$gx1 + $l / 2.0}] [expr {$oy + ($pch + 16) * $s}]
+        # the bottom contacts are joined too, each alone is under the met1 minimum area
+        rect metal1 $bx0 [expr {$oy + ([lindex $P($cell,pcb) 1] - 6) * $s}] \
+            $bx1 [expr {$oy + ([lindex $P($cell,pcb) 3] + 6) * $s}]
+    }
+    set D($name,gy1) $gy1
+    set D($name,bx0) $bx0
+    set D($name,gx) [expr {($gx0 + $gx1) / 2.0}]
+
+    # ring tie on the bottom side
+    set x1 $D($name,x1)
+    rect viali [expr {$x + 0.66}] [expr {$y + 0.18}] [expr {$x1 - 0.66}] [expr {$y + 0.35}]
+    v1a [expr {$x + 0.62}] [expr {$y + 0.07}] [expr {$x1 - 0.62}] [expr {$y + 0.46}]
+}
+
+# columns: vertical met1 runs joined to met2 tracks, drawn once all joins are known
+proc defcol {key x w} {
+    global C
+    set C($key) [list $x $w]
+    set C($key,y) {}
+}
+
+proc tapcol {key y h} {
+    global C
+    lassign $C($key) x w
+    set a [expr {max($w, 0.32) / 2.0}]
+    set b [expr {max($h, 0.32) / 2.0}]
+    v1a [expr {$x - $a}] [expr {$y - $b}] [expr {$x + $a}] [expr {$y + $b}]
+    lappend C($key,y) [expr {$y - $b}] [expr {$y + $b}]
+}
+
+proc drawcols {} {
+    global C
+    foreach key [array names C] {
+        if {[string match *,y $key]} continue
+        if {[llength $C($key,y)] == 0} continue
+        lassign $C($key) x w
+        vw metal1 $x [tcl::mathfunc::min {*}$C($key,y)] [tcl::mathfunc::max {*}$C($key,y)] $w
+    }
+}
+
+# stripes of the listed devices that carry net, joined by a met2 track at y
+proc sd {net y w col devs} {
+    global D C
+    set xs {}
+    foreach n $devs {
+        foreach par {e o} k0 {0 1} {
+            if {$D($n,$par) ne $net} continue
+            set k 0
+            foreach x $D($n,sx) {
+                if {$k % 2 == $k0} {
+                    if {$w > 0.5} {
+                        v1a [expr {$x - 0.16}] [expr {$y - $w / 2.0}] [expr {$x + 0.16}] [expr {$y + $w / 2.0}]
+                    } else {
+                        v1 $x $y
+                    }
+                    lappend xs $x
+                }
+                incr k
+            }
+        }
+    }
+    track $y $w $col $xs
+}
+
+# gate stubs of the listed devices whose gate is net, up to a met2 track at y
+proc gt {net y w col devs} {
+    global D
+    set xs {}
+    foreach n $devs {
+        if {$D($n,g) ne $net} continue
+        set x $D($n,gx)
+        vw metal1 $x [expr {$D($n,gy1) - 0.1}] $y 0.3
+        v1 $x $y
+        lappend xs $x
+    }
+    track $y $w $col $xs
+}
+
+proc track {y w col xs} {
+    global C
+    if {$col ne ""} {
+        lappend xs [lindex $C($col) 0]
+        tapcol $col $y $w
+    }
+    if {[llength $xs] == 0} {error "track at $y joins nothing"}
+    set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
+    set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
+    hw metal2 $y $x0 $x1 [expr {max($w, 0.26)}]
+}
+
+# ring ties of a band on one met2 rail
+proc rail {w col devs {xs {}}} {
+    global D
+    set y [expr {$D([lindex $devs 0],y0) + 0.46 - $w / 2.0}]
+    foreach n $devs {lappend xs [expr {$D($n,x0) + 0.5}] [expr {$D($n,x1) - 0.5}]}
+    track $y $w $col $xs
+}
+
+# supply stripes dropped onto the ring tie (only where no gate contacts sit at the bottom)
+proc down {name par} {
+    global D
+    set k0 [expr {$par eq "e" ? 0 : 1}]
+    set k 0
+    foreach x $D($name,sx) {
+        if {$k % 2 == $k0} {
+            rect metal1 [expr {$x - 0.115}] [expr {$D($name,y0) + 0.3}] [expr {$x + 0.115}] [expr {$D($name,sy0) + 0.1}]
+        }
+        incr k
+    }
+}
+
+# gate bar tied to the first stripe (diodes and dummies)
+proc gshort {name} {
+    global D
+    set x [lindex $D($name,sx) 0]
+    rect metal1 [expr {$x - 0.115}] [expr {$D($name,sy1) - 0.2}] [expr {max($D($name,bx0) + 0.1, $x + 0.17)}] $D($name,gy1)
+}
+
+proc place_row {x y gap specs} {
+    global D
+    foreach spec $specs {
+        dev {*}[lrange $spec 0 4] $x $y {*}[lrange $spec 5 7]
+        set x [expr {$D([lindex $spec 0],x1) + $gap}]
+    }
+    return $x
+}
+
+proc rowtop {devs} {
+    global D
+    set t {}
+    foreach n $devs {lappend t $D($n,y1)}
+    return [tcl::mathfunc::max {*}$t]
+}
+
+proc devnames {specs} {
+    set r {}
+    foreach s $specs {lappend r [lindex $s 0]}
+    return $r
+}
+
+proc bridge {a b y w} {
+    global C
+    track $y $w $a [list [lindex $C($b) 0]]
+    tapcol $b $y $w
+}
+
+proc well {devs} {
+    global D
+    set xs {}
+    set ys {}
+    foreach n $devs {lappend xs $D($n,x0) $D($n,x1); lappend ys $D($n,y0) $D($n,y1)}
+    rect nwell [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]
+}
+
+# regulator, nmos row below pmos row, matched pairs in common centroid; local columns on its west side
+proc regulator {kind s X Y sense ref out bias} {
+    global D
+    set k 0
+    foreach n {a b c o k sn} {
+        defcol $s.$n [expr {$X + 1.0 + 1.2 * $k}] 0.5
+        incr k
+    }
+    set x0 [expr {$X + 8.4}]
+    set yn [expr {$Y + 2.0}]
+    if {$kind eq "p"} {
+        set k ${s}_pk
+        set nm [list \
+            [list ${s}ks nfet_01v8 2 1 1 $k vss $bias] \
+            [list ${s}t nfet_01v8 2 4 8 vss ${s}_t $bias] \
+            [list ${s}i1a nfet_01v8 0.5 3 1 ${s}_t ${s}_a $sense] \
+            [list ${s}i2a nfet_01v8 0.5 3 1 ${s}_t ${s}_b $ref] \
+            [list ${s}i2b nfet_01v8 0.5 3 1 ${s}_t ${s}_b $ref] \
+            [list ${s}i1b nfet_01v8 0.5 3 1 ${s}_t ${s}_a $sense] \
+            [list ${s}mc nfet_01v8 1.5 4.5 1 ${s}_c vss ${s}_c] \
+            [list ${s}mo nfet_01v8 1.5 4.5 1 $out vss ${s}_c]]
+        set pm [list \
+            [list ${s}la1 pfet_01v8_lvt 0.5 6 1 ${s}_a vdd ${s}_a] \
+            [list ${s}lb1 pfet_01v8_lvt 0.5 6 1 ${s}_b vdd ${s}_b] \
+            [list ${s}lb2 pfet_01v8_lvt 0.5 6 1 ${s}_b vdd ${s}_b] \
+            [list ${s}la2 pfet_01v8_lvt 0.5 6 1 ${s}_a vdd ${s}_a] \
+            [list ${s}ma1 pfet_01v8_lvt 0.5 3 1 ${s}_c vdd ${s}_a] \
+            [list ${s}mb1 pfet_01v8_lvt 0.5 3 1 ${s}_m vdd ${s}_b] \
+            [list ${s}mb2 pfet_01v8_lvt 0.5 3 1 ${s}_m vdd ${s}_b] \
+            [list ${s}ma2 pfet_01v8_lvt 0.5 3 1 ${s}_c vdd ${s}_a] \
+            [list ${s}mk pfet_01v8_lvt 0.5 6 4 ${s}_m $out $k] \
+            [list ${s}kd pfet_01v8_lvt 1.5 0.5 1 $k vdd $k] \
+            [list ${s}kc pfet_01v8 10 6 2 vdd vdd $k]]
+    } else {
+        set k ${s}_nk
+        set nm [list \
+            [list ${s}la1 nfet_01v8 1 6 2 ${s}_a vss ${s}_a] \
+            [list ${s}lb1 nfet_01v8 1 6 2 ${s}_b vss ${s}_b] \
+            [list ${s}lb2 nfet_01v8 1 6 2 ${s}_b vss ${s}_b] \
+            [list ${s}la2 nfet_01v8 1 6 2 ${s}_a vss ${s}_a] \
+            [list ${s}ma1 nfet_01v8 1 4.5 2 ${s}_c vss ${s}_a] \
+            [list ${s}mo1 nfet_01v8 1 4.5 2 ${s}_m vss ${s}_b] \
+            [list ${s}mo2 nfet_01v8 1 4.5 2 ${s}_m vss ${s}_b] \
+            [list ${s}ma2 nfet_01v8 1 4.5 2 ${s}_c vss ${s}_a] \
+            [list ${s}mk nfet_01v8 0.5 4.5 2 ${s}_m $out $k] \
+            [list ${s}kd nfet_01v8 6 0.42 1 $k vss $k] \
+            [list ${s}kc nfet_01v8 10 6 2 vss vss $k]]
+        set pm [list \
+            [list ${s}ks pfet_01v8_lvt 2 1 1 $k vdd $bias] \
+            [list ${s}t pfet_01v8_lvt 2 4 12 vdd ${s}_t $bias] \
+            [list ${s}i1a pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_a $sense] \
+            [list ${s}i2a pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_b $ref] \
+            [list ${s}i2b pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_b $ref] \
+            [list ${s}i1b pfet_01v8_lvt 0.5 5 2 ${s}_t ${s}_a $sense] \
+            [list ${s}mc1 pfet_01v8_lvt 1 4.5 1 ${s}_c vdd ${s}_c] \
+            [list ${s}mp1 pfet_01v8_lvt 1 4.5 1 $out vdd ${s}_c] \
+            [list ${s}mp2 pfet_01v8_lvt 1 4.5 1 $out vdd ${s}_c] \
+            [list ${s}mc2 pfet_01v8_lvt 1 4.5 1 ${s}_c vdd ${s}_c]]
+    }
+    set xn [place_row $x0 $yn 0.8 $nm]
+    set n [devnames $nm]
+    set ytn [rowtop $n]
+    set yp [expr {$ytn + 3.9}]
+    set xp [place_row $x0 $yp 0.8 $pm]
+    set p [devnames $pm]
+    set ytp [rowtop $p]
+    set xe [expr {max($xn, $xp) + 0.2}]
+    well $p
+    foreach d [concat $n $p] {
+        if {$D($d,o) in {vss vdd}} {down $d o}
+        if {$D($d,e) in {vss vdd}} {down $d e}
+        if {$D($d,g) eq $D($d,e)} {gshort $d}
+    }
+    rail 1 vss $n [list $X $xe]
+    rail 1 vdd $p [list $X $xe]
+
+    if {$kind eq "p"} {
+        set b [expr {$yn + 1.24}]
+        sd $k $b 0.26 $s.k $n
+        sd ${s}_t $b 0.26 "" $n
+        sd ${s}_a [expr {$yn + 1.9}] 0.26 $s.a $n
+        sd ${s}_b [expr {$yn + 2.5}] 0.26 $s.b $n
+        sd ${s}_c [expr {$yn + 3.1}] 0.26 $s.c $n
+        sd $out [expr {$yn + 3.7}] 0.26 $s.o $n
+        set g [expr {$ytn + 0.8}]
+        gt $bias $g 0.3 "" $n
+        track $g 0.3 "" [list $X $xe]
+        gt $ref [expr {$g + 0.7}] 0.3 "" $n
+        track [expr {$g + 0.7}] 0.3 "" [list $X $xe]
+        gt $sense [expr {$g + 1.4}] 0.3 $s.sn $n
+        gt ${s}_c [expr {$g + 2.1}] 0.3 $s.c $n
+        sd ${s}_a [expr {$yp + 1.3}] 0.26 $s.a $p
+        sd ${s}_b [expr {$yp + 1.9}] 0.26 $s.b $p
+        sd ${s}_c [expr {$yp + 2.5}] 0.26 $s.c $p
+        sd ${s}_m [expr {$yp + 3.1}] 0.26 "" $p
+        sd $out [expr {$yp + 3.7}] 0.26 $s.o $p
+        set g [expr {$ytp + 0.8}]
+        gt ${s}_a $g 0.3 $s.a $p
+        gt ${s}_b [expr {$g + 0.7}] 0.3 $s.b $p
+        gt $k [expr {$g + 1.4}] 0.3 $s.k $p
+    } else {
+        sd ${s}_a [expr {$yn + 1.3}] 0.26 $s.a $n
+        sd ${s}_b [expr {$yn + 1.9}] 0.26 $s.b $n
+        sd ${s}_c [expr {$yn + 2.5}] 0.26 $s.c $n
+        sd ${s}_m [expr {$yn + 3.1}] 0.26 "" $n
+        sd $out [expr {$yn + 3.7}] 0.26 $s.o $n
+        set g [expr {$ytn + 0.8}]
+        gt ${s}_a $g 0.3 $s.a $n
+        gt ${s}_b [expr {$g + 0.7}] 0.3 $s.b $n
+        gt $k [expr {$g + 1.4}] 0.3 $s.k $n
+        set b [expr {$yp + 1.24}]
+        sd $k $b 0.26 $s.k $p
+        sd ${s}_t $b 0.26 "" $p
+        sd ${s}_a [expr {$yp + 1.9}] 0.26 $s.a $p
+        sd ${s}_b [expr {$yp + 2.5}] 0.26 $s.b $p
+        sd ${s}_c [expr {$yp + 3.1}] 0.26 $s.c $p
+        sd $out [expr {$yp + 3.7}] 0.26 $s.o $p
+        set g [expr {$ytp + 0.8}]
+        gt $bias $g 0.3 "" $p
+        track $g 0.3 "" [list $X $xe]
+        gt $ref [expr {$g + 0.7}] 0.3 "" $p
+        track [expr {$g + 0.7}] 0.3 "" [list $X $xe]
+        gt $sense [expr {$g + 1.4}] 0.3 $s.sn $p
+        gt ${s}_c [expr {$g + 2.1}] 0.3 $s.c $p
+    }
+    return [list $xe [expr {$ytp + 3.0}] $yn [expr {$ytn + 0.8}] $yp [expr {$ytp + 0.8}]]
+}
+
+# bottom of a row whose rail of width w clears a track at y
+proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
+
+# west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
+# and chop and chopb share x with vbp and vrefp, which only run north of them
+set x 1.5
+foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
+set x 7.0
+foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 dump 1.2 vsink 0.5 da 1.2 vrefn 0.5 db 1.2 vbrp 0.5
+    gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5} {
+    defcol $n $x $w
+    set x [expr {$x + 1.4}]
+}
+defcol chop [lindex $C(vbp) 0] 0.5
+defcol chopb [lindex $C(vrefp) 0] 0.5
+set xd [expr {$x + 0.4}]
+
+# columns east of the nmos, logic and cascode rows, which end near x = 181
+set x 184.5
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
+    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
+    defcol $n $x $w
+    set x [expr {$x + $p}]
+}
+
+# regn pair, side by side in one orientation; the area east of them is kept empty for larger regulator devices
+set r [regulator n rx $xd 3.0 dx vrefn ox vbrp]
+set rxe [lindex $r 0]
+set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
+set rye [lindex $s 0]
+track [lindex $r 5] 0.3 vbrp [list $xd]
+track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
+set y [lindex $r 1]
+bridge rx.sn dx [expr {$y + 0.6}] 0.4
+bridge rx.o ox [expr {$y + 1.3}] 0.4
+bridge ry.sn dy [expr {$y + 2.0}] 0.4
+bridge ry.o oy [expr {$y + 2.7}] 0.4
+set rntop [expr {$y + 2.7}]
+
+# nmos row: sinks x and y in common centroid between shorted dummies, then the sink choppers and the nmos
+# cascodes, each pair in common centroid between shorted dummies
+set y [above $rntop 2]
+set specs [list [list xyd0 nfet_01v8 0.5 10 2 vss vss vss]]
+set k 0
+foreach u {x y y x x y y x y x x y y x x y} {
+    lappend specs [list xy$k nfet_01v8 0.5 10 2 vss d$u vsink]
+    incr k
+}
+lappend specs [list xyd1 nfet_01v8 0.5 10 2 vss vss vss]
+set x [place_row $xd $y 0.8 $specs]
+set n3 [devnames $specs]
+foreach d $n3 {down $d e}
+foreach d {xyd0 xyd1} {down $d o; gshort $d}
+set specs {
+    {nd0 nfet_01v8 0.15 10 1 vss vss vss}
+    {xxp1 nfet_01v8 0.15 10 1 dx qp pg2b}
+    {xxn1 nfet_01v8 0.15 10 1 dx qn pg1b}
+    {xxn2 nfet_01v8 0.15 10 1 dx qn pg1b}
+    {xxp2 nfet_01v8 0.15 10 1 dx qp pg2b}
+    {xyn1 nfet_01v8 0.15 10 1 dy qn pg2b}
+    {xyp1 nfet_01v8 0.15 10 1 dy qp pg1b}
+    {xyp2 nfet_01v8 0.15 10 1 dy qp pg1b}
+    {xyn2 nfet_01v8 0.15 10 1 dy qn pg2b}
+    {nd1 nfet_01v8 0.15 10 1 vss vss vss}
+}
+set x [place_row [expr {$x + 2.0}] $y 0.8 $specs]
+set n2 [devnames $specs]
+set specs {
+    {nd2 nfet_01v8 0.5 20 2 vss vss vss}
+    {kp1 nfet_01v8 0.5 20 8 qp vctrlp gkp}
+    {kn1 nfet_01v8 0.5 20 8 qn vctrln gkn}
+    {kn2 nfet_01v8 0.5 20 8 qn vctrln gkn}
+    {kp2 nfet_01v8 0.5 20 8 qp vctrlp gkp}
+    {nd3 nfet_01v8 0.5 20 2 vss vss vss}
+}
+place_row [expr {$x + 2.0}] $y 0.8 $specs
+set n1 [devnames $specs]
+set nr [concat $n3 $n2 $n1]
+foreach d {nd0 nd1 nd2 nd3} {down $d e; down $d o; gshort $d}
+rail 2 vss $nr
+sd dx [expr {$y + 1.9}] 1.0 dx $nr
+sd dy [expr {$y + 3.2}] 1.0 dy $nr
+sd qp [expr {$y + 4.5}] 1.0 qp $nr
+sd qn [expr {$y + 5.8}] 1.0 qn $nr
+sd vctrlp [expr {$y + 7.1}] 1.0 vctrlp $nr
+sd vctrln [expr {$y + 8.4}] 1.0 vctrln $nr
+set vcny [expr {$y + 8.4}]
+set g [expr {[rowtop $nr] + 0.9}]
+gt vsink $g 0.4 vsink $nr
+gt pg2b [expr {$g + 0.7}] 0.4 pg2b $nr
+gt pg1b [expr {$g + 1.4}] 0.4 pg1b $nr
+gt gkp [expr {$g + 2.1}] 0.4 gkp $nr
+gt gkn [expr {$g + 2.8}] 0.4 gkn $nr
+set yn4 [above [expr {$g + 2.8}] 1]
+
+# phase logic, one stage per output; each stage's pmos sits over its nmos with the output column after it
+set stages {
+    {{n1b pfet_01v8 0.15 2 1 n1a vdd p2d} {n1a pfet_01v8 0.15 2 1 n1a p1 chopb}}
+    {{n1c nfet_01v8 0.15 0.65 1 p1 vss chopb} {n1d nfet_01v8 0.15 0.65 1 p1 vss p2d}} p1
+    {{i1p pfet_01v8 0.15 4 1 vdd p1x p1}} {{i1n nfet_01v8 0.15 2 1 vss p1x p1}} p1x
+    {{i2p pfet_01v8 0.15 12 1 vdd p1d p1x}} {{i2n nfet_01v8 0.15 6 1 vss p1d p1x}} p1d
+    {{i3p pfet_01v8 0.15 16 1 vdd p1bd p1d}} {{i3n nfet_01v8 0.15 8 1 vss p1bd p1d}} p1bd
+    {{d1p pfet_01v8 0.15 16 1 vdd pg1 p1x}} {{d1n nfet_01v8 0.15 8 1 vss pg1 p1x}} pg1
+    {{d3p pfet_01v8 0.15 4 1 vdd pg1b p1d}} {{d3n nfet_01v8 0.15 2 1 vss pg1b p1d}} pg1b
+    {{n2b pfet_01v8 0.15 2 1 n2a vdd p1d} {n2a pfet_01v8 0.15 2 1 n2a p2 chop}}
+    {{n2c nfet_01v8 0.15 0.65 1 p2 vss chop} {n2d nfet_01v8 0.15 0.65 1 p2 vss p1d}} p2
+    {{i4p pfet_01v8 0.15 4 1 vdd p2x p2}} {{i4n nfet_01v8 0.15 2 1 vss p2x p2}} p2x
+    {{i5p pfet_01v8 0.15 12 1 vdd p2d p2x}} {{i5n nfet_01v8 0.15 6 1 vss p2d p2x}} p2d
+    {{i6p pfet_01v8 0.15 16 1 vdd p2bd p2d}} {{i6n nfet_01v8 0.15 8 1 vss p2bd p2d}} p2bd
+    {{d2p pfet_01v8 0.15 16 1 vdd pg2 p2x}} {{d2n nfet_01v8 0.15 8 1 vss pg2 p2x}} pg2
+    {{d4p pfet_01v8 0.15 4 1 vdd pg2b p2d}} {{d4n nfet_01v8 0.15 2 1 vss pg2b p2d}} pg2b
+}
+
+# hand-over switches, nmos halves
+set ln {
+    {ta1n nfet_01v8_lvt 0.15 6 2 gcp oa p1d}
+    {ta2n nfet_01v8_lvt 0.15 6 2 gcn oa p2d}
+    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
+    {tb2n nfet_01v8_lvt 0.15 6 2 gcp ob p2d}
+}
+set rn {
+    {tx1n nfet_01v8_lvt 0.15 4 2 gkp ox p1d}
+    {tx2n nfet_01v8_lvt 0.15 4 2 gkn ox p2d}
+    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
+    {ty2n nfet_01v8_lvt 0.15 4 2 gkp oy p2d}
+}
+set x [place_row $xd $yn4 0.8 $ln]
+set x [expr {$x + 2.0}]
+set sx {}
+set n4 [devnames $ln]
+foreach {ps ns out} $stages {
+    lappend sx $x
+    set e [place_row $x $yn4 0.8 $ns]
+    lappend n4 {*}[devnames $ns]
+    defcol m.$out [expr {$e}] 0.4
+    set x [expr {$e + 0.8}]
+}
+set x [expr {$x + 1.2}]
+place_row $x $yn4 0.8 $rn
+lappend n4 {*}[devnames $rn]
+set ln [devnames $ln]
+set rn [devnames $rn]
+foreach d $n4 {if {$D($d,o) eq "vss"} {down $d o}; if {$D($d,e) eq "vss"} {down $d e}}
+rail 1 vss $n4
+foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $ln}
+foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $rn}
+foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
+set g [expr {[rowtop $n4] + 0.9}]
+gt p1d $g 0.3 m.p1d $n4
+gt p2d [expr {$g + 0.7}] 0.3 m.p2d $n4
+gt chopb [expr {$g + 1.4}] 0.3 chopb $n4
+gt chop [expr {$g + 2.1}] 0.3 chop $n4
+gt p1 [expr {$g + 2.8}] 0.3 m.p1 $n4
+gt p2 [expr {$g + 2.8}] 0.3 m.p2 $n4
+gt p1x [expr {$g + 3.5}] 0.3 m.p1x $n4
+gt p2x [expr {$g + 3.5}] 0.3 m.p2x $n4
+bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3
+bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3
+set yp4 [above [expr {$g + 4.9}] 1]
+
+# hand-over switches, pmos halves, and the pmos of the phase logic
+set lp {
+    {ta1p pfet_01v8_lvt 0.35 8 2 gcp oa p1bd}
+    {ta2p pfet_01v8_lvt 0.35 8 2 gcn oa p2bd}
+    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
+    {tb2p pfet_01v8_lvt 0.35 8 2 gcp ob p2bd}
+}
+set rp {
+    {tx1p pfet_01v8_lvt 0.35 10 4 gkp ox p1bd}
+    {tx2p pfet_01v8_lvt 0.35 10 4 gkn ox p2bd}
+    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
+    {ty2p pfet_01v8_lvt 0.35 10 4 gkp oy p2bd}
+}
+place_row $xd $yp4 0.8 $lp
+set p4 [devnames $lp]
+foreach {ps ns out} $stages x $sx {
+    place_row $x $yp4 0.8 $ps
+    lappend p4 {*}[devnames $ps]
+}
+place_row [expr {max($x, $D([lindex $rn 0],x0))}] $yp4 0.8 $rp
+set lp [devnames $lp]
+set rp [devnames $rp]
+lappend p4 {*}$rp
+well $p4
+foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
+rail 1 vdd $p4
+foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $lp}
+foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $rp}
+foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
+sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
+sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
+set g [expr {[rowtop $p4] + 0.9}]
+gt p1bd $g 0.3 m.p1bd $p4
+gt p2bd [expr {$g + 0.7}] 0.3 m.p2bd $p4
+gt p2d [expr {$g + 1.4}] 0.3 m.p2d $p4
+gt chopb [expr {$g + 2.1}] 0.3 chopb $p4
+gt chop [expr {$g + 2.8}] 0.3 chop $p4
+gt p1 [expr {$g + 3.5}] 0.3 m.p1 $p4
+gt p2 [expr {$g + 3.5}] 0.3 m.p2 $p4
+gt p1x [expr {$g + 4.2}] 0.3 m.p1x $p4
+gt p2x [expr {$g + 4.2}] 0.3 m.p2x $p4
+gt p1d [expr {$g + 4.9}] 0.3 m.p1d $p4
+bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
+bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
+set yp3 [above [expr {$g + 6.3}] 1]
+
+# pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
+# and the dump cascode; shorted dummies close the groups, and the dump cascode closes the cascode group
+set specs {
+    {pd0 pfet_01v8 0.15 15 2 vdd vdd vdd}
+    {ap1 pfet_01v8 0.15 15 4 da fp pg2}
+    {an1 pfet_01v8 0.15 15 4 da fn pg1}
+    {an2 pfet_01v8 0.15 15 4 da fn pg1}
+    {ap2 pfet_01v8 0.15 15 4 da fp pg2}
+    {bn1 pfet_01v8 0.15 15 4 db fn pg2}
+    {bp1 pfet_01v8 0.15 15 4 db fp pg1}
+    {bp2 pfet_01v8 0.15 15 4 db fp pg1}
+    {bn2 pfet_01v8 0.15 15 4 db fn pg2}
+    {pd1 pfet_01v8 0.15 15 2 vdd vdd vdd}
+    {rf pfet_01v8_lvt 2 10 4 vdd dump vbrp}
+    {pd2 pfet_01v8 0.18 25 2 vdd vdd vdd}
+    {cp1 pfet_01v8 0.18 25 16 fp vctrlp gcp}
+    {cn1 pfet_01v8 0.18 25 16 fn vctrln gcn}
+    {cn2 pfet_01v8 0.18 25 16 fn vctrln gcn}
+    {cp2 pfet_01v8 0.18 25 16 fp vctrlp gcp}
+    {rc pfet_01v8 0.18 25 32 dump vss gr}
+}
+place_row [expr {$xd + 10}] $yp3 0.8 $specs
+set pr [devnames $specs]
+well $pr
+down rf e
+rail 1 vdd $pr
+sd fp [expr {$yp3 + 1.9}] 1.0 fp $pr
+sd da [expr {$yp3 + 3.2}] 1.0 da $pr
+sd db [expr {$yp3 + 4.5}] 1.0 db $pr
+sd fn [expr {$yp3 + 5.8}] 1.0 fn $pr
+sd dump [expr {$yp3 + 7.1}] 1.0 dump $pr
+sd vss [expr {$yp3 + 8.4}] 1.0 vss $pr
+sd vctrlp [expr {$yp3 + 9.7}] 1.0 vctrlp $pr
+sd vctrln [expr {$yp3 + 11.0}] 1.0 vctrln $pr
+foreach d {pd0 pd1 pd2} {gshort $d}
+sd vdd [expr {$yp3 + 12.3}] 1.0 vdd {pd0 pd1 pd2}
+set fpy [expr {$yp3 + 1.9}]
+set fny [expr {$yp3 + 5.8}]
+set vcpy [expr {$yp3 + 9.7}]
+set g [expr {[rowtop $pr] + 0.9}]
+gt pg1 $g 0.4 pg1 $pr
+gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
+gt gcp [expr {$g + 1.4}] 0.4 gcp $pr
+gt gcn [expr {$g + 2.1}] 0.4 gcn $pr
+gt gr [expr {$g + 2.8}] 0.4 gr $pr
+gt vbrp [expr {$g + 3.5}] 0.4 vbrp $pr
+set y [above [expr {$g + 3.5}] 2]
+
+# sources a and b in two rows of common-centroid units, the dump replica in the same units beside them
+set rows {{a b b a a b b a} {b a a b b a a b}}
+set p1 {}
+foreach order $rows r {0 1} {
+    set specs [list [list sd${r}2 pfet_01v8 1 20 2 vdd vdd vdd]]
+    for {set k 0} {$k < 8} {incr k} {lappend specs [list r$r$k pfet_01v8 1 20 8 vdd dump vbp]}
+    lappend specs [list sd${r}0 pfet_01v8 1 20 2 vdd vdd vdd]
+    set k 0
+    foreach u $order {
+        lappend specs [list s$r$k pfet_01v8 1 20 8 vdd d$u vbp]
+        incr k
+    }
+    lappend specs [list sd${r}1 pfet_01v8 1 20 2 vdd vdd vdd]
+    place_row $xd $y 0.8 $specs
+    set n [devnames $specs]
+    lappend p1 {*}$n
+    well $n
+    foreach d $n {down $d e}
+    foreach d [list sd${r}0 sd${r}1 sd${r}2] {down $d o; gshort $d}
+    rail 2 vdd $n
+    sd da [expr {$y + 1.9}] 1.0 da $n
+    sd db [expr {$y + 3.2}] 1.0 db $n
+    sd dump [expr {$y + 4.5}] 1.0 dump $n
+    if {$r == 0} {set dumpy [expr {$y + 4.5}]}
+    set g [expr {[rowtop $n] + 0.9}]
+    gt vbp $g 0.4 vbp $n
+    set y [above $g 2]
+}
+
+# regulator exits
+set e [expr {$g + 0.8}]
+foreach {a b} {ra.sn da ra.o oa rb.sn db rb.o ob rr.sn dump rr.o gr} {
+    lappend exits $a $b $e
+    set e [expr {$e + 0.7}]
+}
+set y [expr {$e + 0.5}]
+
+# regp trio for sources a and b and the replica, under an empty strip kept for larger regulator devices
+set r [regulator p ra $xd $y da vrefp oa vbrn]
+set s [regulator p rb [lindex $r 0] $y db vrefp ob vbrn]
+set t [regulator p rr [lindex $s 0] $y dump vrefp gr vbrn]
+set rre [lindex $t 0]
+track [lindex $r 3] 0.3 vbrn [list $xd]
+track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
+foreach {a b e} $exits {bridge $a $b $e 0.4}
+set room 26.0
+set ytop [expr {[lindex $r 1] + 1.0 + $room}]
+set xs {}
+foreach k [array names D *,x1] {lappend xs $D($k)}
+set xr [expr {[tcl::mathfunc::max {*}$xs] + 1.0}]
+
+# pads
+proc pad {name idx x0 y0 x1 y1} {
+    rect metal3 $x0 $y0 $x1 $y1
+    box [i $x0] [i $y0] [i $x1] [i $y1]
+    label $name center metal3
+    port make $idx
+}
+
+proc stack {col y {a 0.9}} {
+    global C
+    set x [lindex $C($col) 0]
+    tapcol $col $y $a
+    v2a [expr {$x - $a / 2.0}] [expr {$y - $a / 2.0}] [expr {$x + $a / 2.0}] [expr {$y + $a / 2.0}]
+    return $x
+}
+
+set ytop [expr {$ytop + 3.0}]
+set yc [expr {$ytop - 1.2}]
+set x [stack vdd $yc 1.8]
+pad vdd 1 [expr {$x - 3.9}] [expr {$ytop - 2.4}] [expr {$x + 0.5}] $ytop
+set x [stack vss 1.2 1.8]
+pad vss 2 0 0 [expr {$x + 2.9}] 2.4
+foreach {n k} {chop 3 chopb 4} {
+    set x [stack $n 1.2]
+    pad $n $k [expr {$x - 1.2}] 0 [expr {$x + 1.2}] 2.4
+}
+foreach {n k y} [list fp 5 $fpy fn 6 $fny dump 7 $dumpy] {
+    set x [stack $n $y 1.0]
+    pad $n $k 0 [expr {$y - 1.2}] [expr {$x + 1.0}] [expr {$y + 1.2}]
+}
+foreach {n k y} [list vctrlp 8 $vcpy vctrln 9 $vcny] {
+    set x [stack $n $y 1.0]
+    pad $n $k [expr {$x - 1.0}] [expr {$y - 1.2}] $xr [expr {$y + 1.2}]
+}
+foreach {n k} {vsink 10 vbp 11 vrefp 12 vrefn 13 vbrn 14 vbrp 15} {
+    set x [stack $n $yc]
+    pad $n $k [expr {$x - 1.2}] [expr {$ytop - 2.4}] [expr {$x + 1.2}] $ytop
+}
+
+drawcols
+
+select top cell
+cellname delete (UNNAMED)
+writeall force
+quit -noprompt
