@@ -1,18 +1,15 @@
 doocp closed-loop lock from a VCO frequency error, divide by 16
 .param icp_ua=700 vtank=0.9 ferr_pct=5 vdd=1.8
+.param stop=4.57u
+.csparam stop={stop}
 
 .include rtl/ctrl_cosim.spice
 .include cells/core.spice
 .include cells/doocp.spice
 
-* the kit varactor fails the operating point (singular matrix at its inner node) and can stop
-* the transient with timestep too small. 1 Tohm from every node to ground cures both and adds
-* under 2 pA.
-.options rshunt=1e12
-
-* the outputs start from zero and are pinned while the operating point is solved, because a
-* free output lets newton's first iterates overflow the varactor's charge expression
-.ic v(vctrlp)=0 v(vctrln)=0 v(xdut.xlf.zp)=0 v(xdut.xlf.zn)=0
+* the kit varactor can fail the operating point. 1 Tohm from every node to ground cures it.
+* gmin and source stepping are off because their iterates overflow the varactor's charge expression.
+.options rshunt=1e12 gminsteps=0 srcsteps=0 itl1=1000
 
 xdut vdd vss ref div vtank ibias en sel0 sel1 vctrlp vctrln doocp
 
@@ -24,10 +21,12 @@ Ibias 0 ibias 10u
 Vsel0 sel0 0 {(icp_ua==140 || icp_ua==700) ? vdd : 0}
 Vsel1 sel1 0 {(icp_ua>=350) ? vdd : 0}
 
-* en rises after the operating point so that ctrl starts from its reset state. It is driven
-* through 1 kohm, because an ideal edge onto the start-up assist stopped the run at 105 ns with
-* timestep too small.
-Ven enx 0 pwl(0 0 20n 0 20.1n {vdd})
+* en is high through the operating point, so the analog blocks start at their own DC solution.
+* It falls at once to reset ctrl, because d_cosim holds its outputs low until then, and rises at
+* 20 ns. That keeps the release on the reference cycle of the power-up start (1.0626 us at tt),
+* so the PFD meets the divider in the same phase. en is driven through 1 kohm, because an ideal
+* edge onto the start-up assist stopped the run with timestep too small.
+Ven enx 0 pwl(0 {vdd} 0.1n 0 20n 0 20.1n {vdd})
 Ren enx en 1k
 
 * reference
@@ -52,25 +51,110 @@ abridge [divout] [divsrc] bridge
 .model bridge dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p)
 Rdiv divsrc div 50
 
-.save v(ref) v(div) v(xdut.hold) v(vdd) v(vctrlp) v(vctrln)
+.nodeset v(vctrlp)={vtank} v(vctrln)={vtank} v(xdut.xlf.zp)={vtank} v(xdut.xlf.zn)={vtank}
+
+* d_cosim keeps its outputs low until it is first stepped, which leaves the PFD and its chopping
+* toggle without a DC solution. The buffered logic outputs are therefore held at their reset
+* levels through the operating point. In the run, hold is low until ctrl has been reset (1.6 ns),
+* as it was in the power-up start, and measure.lock ignores that pulse.
+.ic v(xdut.hold)={vdd} v(xdut.s0)={vdd} v(xdut.s1)={vdd}
+
+.save v(ref) v(div) v(xdut.hold) v(vdd) v(vtank) v(vctrlp) v(vctrln)
 
 .control
 set num_threads=1
+set stoptime = "$&stop"
+
+* operating point
+* Newton from the nodesets above fails in the varactor's inner node. As in the idd bench, it
+* starts from the last state of a 10 us pseudo-transient with the supplies ramped over 2 us,
+* and both steps are repeated with 20 us where either fails. Both run on a copy of the deck
+* (dc.sp) whose logic outputs are tied to their reset levels, because one ngspice process
+* cannot start a d_cosim simulation twice. The lock circuit is then sourced once, with every
+* node voltage of the DC solution as a nodeset.
+shell sed -n -e "/^.control/,/^.endc/d" -e "/^ain /d" -e "/^acore /d" -e "s/^aout .*/vholdop hold_i vdd 0\\nvs0op s0_i vdd 0\\nvs1op s1_i vdd 0/" -e "w dc.sp" run.sp
+set state = 0
+foreach schedule 10u 20u
+  if $state = 0
+    destroy all
+    remcirc
+    source dc.sp
+    optran 0 0 0 10n $schedule 2u
+    op
+    if v(vdd) > 1
+      wrnodev state.ic
+      shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      shell sed -n -e "s/^[.]end$/.include state.inc/" -e "w newton.sp" dc.sp
+      destroy all
+      remcirc
+      source newton.sp
+      optran 1 0 0 0 10u 0
+      op
+      if v(vdd) > 1
+        set state = 1
+        wrnodev state.ic
+        shell sed -n -e "s/^.ic/.nodeset/w state.inc" state.ic
+      end
+    end
+  end
+end
+if $state = 0
+  echo "error: no operating point"
+  quit 1
+end
+shell sed -n -e "/^.control/,/^.endc/d" -e "s/^[.]end$/.include state.inc/" -e "w lock_dc.sp" run.sp
+destroy all
+remcirc
+source lock_dc.sp
+
+* lock
+* ngspice cuts trtol to 1 because of the XSPICE devices. 3 takes about 30 % of the time points
+* off the clock, pump and chopper edges. A maximum step above 200 ps stopped the run at ss_cold
+* when the assist started after en.
+set xtrtol=3
 set wr_vecnames
 set wr_singlescale
-* a 1 ns maximum step ran into the start-up of the common-mode assist with too long a step
-* and stopped with timestep too small at ss_cold and ff_hot
-tran 10p 4.6u 0 200p
-if time[length(time)-1] < 4.6u - 1p
+tran 10p $stoptime 0 200p
+set finished = 0
+if time[length(time)-1] > $stoptime - 1p
+  set finished = 1
+end
+if $finished = 0
   echo "error: transient stopped early"
   quit 1
 end
 
 let vd = v(vctrlp) - v(vctrln)
+let cm = (v(vctrlp) + v(vctrln))/2
+if abs(cm[0] - v(vtank)[0]) > 50m
+  echo "error: the outputs do not start at the DC solution"
+  quit 1
+end
+
+* final window, the last 50 cycles that measure.lock averages
+let window = $stoptime - 500n
+let first_end = window + 10n
+let last_start = $stoptime - 10n
+let from = $stoptime - 100n
 let vd_final_v = 1e99
-meas tran vd_final_v avg vd from=4.5u to=4.6u
-if vd_final_v >= 1e99
-  echo "error: final control measure failed"
+let cm_first = 1e99
+let cm_last = 1e99
+let vd_first = 1e99
+let vd_last = 1e99
+meas tran vd_final_v avg vd from=$&from to=$stoptime
+meas tran cm_first avg cm from=$&window to=$&first_end
+meas tran cm_last avg cm from=$&last_start to=$stoptime
+meas tran vd_first avg vd from=$&window to=$&first_end
+meas tran vd_last avg vd from=$&last_start to=$stoptime
+if vd_final_v >= 1e99 or cm_first >= 1e99 or cm_last >= 1e99 or vd_first >= 1e99 or vd_last >= 1e99
+  echo "error: a final control measure failed"
+  quit 1
+end
+let cm_drift_mv = 1e3*(cm_last - cm_first)
+let vd_drift_mv = 1e3*(vd_last - vd_first)
+print cm_drift_mv vd_drift_mv
+if abs(cm_drift_mv) > 1 or abs(vd_drift_mv) > 1
+  echo "error: the outputs still move across the final window"
   quit 1
 end
 echo "vd_final_v = $&vd_final_v"

@@ -29,7 +29,12 @@ def pair_edges(reference, divided, period, end):
 def analyse(ref, div, hold, time, threshold):
     end = time[-1]
 
+    # d_cosim drives hold low until ctrl is reset, so a deck that starts with hold high sees it
+    # fall before the first ref edge. That is not a release.
+    first_ref = edges.rising(time, ref, threshold)[:1]
     falls = edges.falling(time, hold, threshold)
+    if len(first_ref):
+        falls = falls[falls > first_ref[0]]
     if len(falls) == 0:
         raise MeasureError("hold never falls, the PFD is never released")
     release = falls[0]

@@ -96,6 +96,41 @@ def test_hold_never_falls(tmp_path):
         figures(tmp_path)
 
 
+def hold_pulses(*lows, vdd=generate.VDD, edge=generate.EDGE):
+    """hold high from the start, low over each (fall, rise) pair; rise None stays low."""
+    times, values = [0.0], [vdd]
+    for fall, rise in lows:
+        times += [fall - edge / 2, fall + edge / 2]
+        values += [vdd, 0.0]
+        if rise is not None:
+            times += [rise - edge / 2, rise + edge / 2]
+            values += [0.0, vdd]
+    return np.array(times), np.array(values)
+
+
+def test_hold_low_before_first_ref_edge_is_not_release(tmp_path):
+    hold = hold_pulses((0.5e-9, 5e-9), (generate.RELEASE, None))
+    generate.write_lock(tmp_path / "lock.dat", generate.locking_div_edges(1.2e-6), hold=hold,
+                        first_ref=1e-9)
+    result = figures(tmp_path)
+    assert result["release_us"] == pytest.approx(0.70005, abs=1e-6)
+    assert result["lock_us"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_hold_low_after_first_ref_edge_is_release(tmp_path):
+    hold = hold_pulses((100e-9, 105e-9), (generate.RELEASE, None))
+    generate.write_lock(tmp_path / "lock.dat", generate.locking_div_edges(1.2e-6), hold=hold)
+    with pytest.raises(MeasureError, match="asserted again after the release at 0.1000 us"):
+        figures(tmp_path)
+
+
+def test_hold_asserted_again(tmp_path):
+    hold = hold_pulses((generate.RELEASE, 2.0e-6))
+    generate.write_lock(tmp_path / "lock.dat", generate.locking_div_edges(1.2e-6), hold=hold)
+    with pytest.raises(MeasureError, match="asserted again"):
+        figures(tmp_path)
+
+
 def run_module(folder):
     return subprocess.run([sys.executable, "-m", "measure.lock", str(folder)], cwd=ROOT,
                           capture_output=True, text=True)

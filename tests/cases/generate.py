@@ -73,13 +73,15 @@ def reference_edges(stop, period=PERIOD):
 
 
 def write_lock(path, div_rises, div_falls=None, stop=4.5e-6, release=RELEASE, hold_falls=True,
-               layout="single"):
+               layout="single", hold=None, first_ref=0.0):
     ref_rises = reference_edges(stop)
+    ref_rises = ref_rises[ref_rises >= first_ref]
     div_rises = np.asarray(div_rises)
     div_falls = div_rises + PERIOD / 2 if div_falls is None else np.asarray(div_falls)
     ref = pwl_clock(ref_rises, ref_rises + PERIOD / 2)
     div = pwl_clock(div_rises, div_falls)
-    hold = pwl_step_down(release) if hold_falls else (np.array([0.0]), np.array([VDD]))
+    if hold is None:
+        hold = pwl_step_down(release) if hold_falls else (np.array([0.0]), np.array([VDD]))
     vdd = (np.array([0.0]), np.array([VDD]))
     time, columns = sample([ref, div, hold, vdd], stop)
     write_wrdata(path, time, columns, LOCK_NAMES, layout)
