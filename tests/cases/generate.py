@@ -108,35 +108,39 @@ SPO_LEVELS = [("m04", -0.4), ("0", 0.0), ("p04", 0.4)]
 SPO_RELEASE = 5.05e-9
 
 
-def spo_schedule(settle=8, measured=4, calibrated=6):
+def spo_schedule(settle=8, measured=4, calibrated=6, first_settle=None, ramp=2):
     """Cycle plan of the spo bench: (first cycle, level name, calibrated) per run of cycles.
 
-    Every level after the first starts with one ramp cycle, which the plan gives as level None.
+    Every level after the first starts with ramp cycles, which the plan gives as level None.
+    The first level settles over first_settle cycles, by default settle.
     """
+    first_settle = settle if first_settle is None else first_settle
     plan = [(1, "m04", False)]
-    cycle = 1 + settle + measured
-    plan += [(cycle, None, False), (cycle + 1, "0", False)]
-    cycle += 1 + settle + measured
+    cycle = 1 + first_settle + measured
+    plan += [(cycle, None, False), (cycle + ramp, "0", False)]
+    cycle += ramp + settle + measured
     plan.append((cycle, "0", True))
     cycle += calibrated
-    plan += [(cycle, None, False), (cycle + 1, "p04", False)]
-    return plan, cycle + 1 + settle + measured
+    plan += [(cycle, None, False), (cycle + ramp, "p04", False)]
+    return plan, cycle + ramp + settle + measured
 
 
-def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6, cycles=None,
-              calibration_delay=20e-12, calibrated_skew=0.0, overlap=250e-12, settle_error=30e-15,
-              hold_falls=True, excursion=None, layout="single"):
+def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6, first_settle=None, ramp=2,
+              cycles=None, calibration_delay=20e-12, calibrated_skew=0.0, overlap=250e-12,
+              settle_error=30e-15, hold_falls=True, excursion=None, layout="single"):
     """One spo run with the pin current Ip - In, as the bench writes it.
 
     levels maps m04, 0 and p04 to their settings: skew (s) widens every up pulse when positive
     and every down pulse when negative, chop (C) is the chopper charge that alternates in sign
-    at every falling ref edge, drift (V) is the common-mode change across the measured cycles.
+    at every falling ref edge, drift (V) is the common-mode change across the measured cycles,
+    trend (C) is a charge that grows by that much with every in-phase cycle of the level.
     calibrated_skew adds to the skew of the calibrated cycles alone. Settling cycles carry
     settle_error each, which the measurement must skip. excursion moves both outputs by that
     many volts for 1 ns in the last measured cycle of level 0.
     """
     levels = levels or {}
-    plan, stop_cycle = spo_schedule(settle, measured, calibrated)
+    plan, stop_cycle = spo_schedule(settle, measured, calibrated, first_settle, ramp)
+    first_settle = settle if first_settle is None else first_settle
     if cycles is not None:
         stop_cycle = cycles
     values = dict(SPO_LEVELS)
@@ -160,11 +164,12 @@ def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6,
             continue
         setting = levels.get(name or "0", {})
         if name is None:
-            following = run_of(cycle + 1)[1]
-            level_times += [edge + 1e-9, edge + 3e-9]
-            level_values += [level_values[-1], values[following]]
+            if first == cycle:
+                following = run_of(cycle + ramp)[1]
+                level_times += [edge + 1e-9, edge + ramp * PERIOD - 4e-9]
+                level_values += [level_values[-1], values[following]]
             extra_starts.append(edge + 1e-9)
-            extra_charges.append(-400e-15)
+            extra_charges.append(-400e-15 / ramp)
             continue
         skew = setting.get("skew", 0.0) + (calibrated_skew if late else 0.0)
         reset = max(edge, div_rises[cycle]) + overlap
@@ -174,8 +179,9 @@ def write_spo(path, levels=None, icp=700e-6, settle=8, measured=4, calibrated=6,
         down_widths.append(reset - div_rises[cycle] + max(-skew, 0.0))
         chop = setting.get("chop", 0.0)
         extra_starts.append(edge + PERIOD / 2)
-        extra_charges.append(chop if cycle % 2 else -chop)
-        if not late and cycle - first < settle:
+        trend = 0.0 if late else setting.get("trend", 0.0) * (cycle - first)
+        extra_charges.append((chop if cycle % 2 else -chop) + trend)
+        if not late and cycle - first < (first_settle if first == 1 else settle):
             extra_starts.append(edge + 3e-9)
             extra_charges.append(settle_error)
         slope = setting.get("drift", 0.0) / (measured * PERIOD)
@@ -232,23 +238,24 @@ def write_recover(path, start=0.0, tank=0.9, tau=0.2e-6, ring=0.0, stop=3e-6, di
 
 # chopper runs
 
-CHOPPER_NAMES = ["i(vlevel)", "v(chop)"]
+CHOPPER_NAMES = ["i(vlevel)", "v(chop)", "v(vctrlp)", "v(vctrln)"]
 
 
 def write_chopper(path, icp=700e-6, residual=0.0, ripple=0.0, exchange=0.0, cycles=24, drift=0.0,
-                  toggle=True, layout="single"):
-    """Floating-source current of a chopped pump, which carries (Ip - In)/2.
+                  toggle=True, common=0.9, common_slope=0.0, level=0.0, layout="single"):
+    """Floating-source current of a chopped pump, which carries (Ip - In)/2, and its outputs.
 
     residual and ripple are in seconds of pump current: every cycle carries icp/2 * residual,
     and alternate cycles add and take icp/2 * ripple. drift (s per cycle) makes the residual
     grow through the run. Each chopper edge adds a spike of exchange (C) in alternating sign.
+    The outputs sit level apart about a common mode that moves by common_slope (V/s).
     """
     edges_at = 6e-9 + np.arange(cycles + 1) * PERIOD
     levels = np.where(np.arange(cycles + 1) % 2 == 0, 0.0, VDD) if toggle else np.zeros(cycles + 1)
     times, values = [0.0], [VDD if toggle else 0.0]
-    for edge, level in zip(edges_at, levels):
+    for edge, high in zip(edges_at, levels):
         times += [edge - EDGE / 2, edge + EDGE / 2]
-        values += [values[-1], level]
+        values += [values[-1], high]
     chop = (np.array(times), np.array(values))
 
     starts, charges = [], []
@@ -257,8 +264,11 @@ def write_chopper(path, icp=700e-6, residual=0.0, ripple=0.0, exchange=0.0, cycl
         starts += [edge + 0.2e-9, edge + 4e-9]
         charges += [sign * exchange, icp / 2 * (residual + drift * index + sign * ripple)]
     current = pwl_pulse_train(starts, np.full(len(starts), 0.5e-9), np.array(charges) / 0.52e-9)
-    time, (current_i, chop_v) = sample([current, chop], edges_at[-1] + 1e-9)
-    write_wrdata(path, time, [current_i, chop_v], CHOPPER_NAMES, layout)
+    stop = edges_at[-1] + 1e-9
+    time, (current_i, chop_v) = sample([current, chop], stop)
+    middle = common + common_slope * time
+    columns = [current_i, chop_v, middle + level / 2, middle - level / 2]
+    write_wrdata(path, time, columns, CHOPPER_NAMES, layout)
 
 
 if __name__ == "__main__":
