@@ -109,8 +109,8 @@ source lock_dc.sp
 
 * lock
 * ngspice cuts trtol to 1 because of the XSPICE devices. 3 takes about 30 % of the time points
-* off the clock, pump and chopper edges. A maximum step above 200 ps stopped the run at ss_cold
-* when the assist started after en.
+* off the clock, pump and chopper edges. A 500 ps maximum step stopped the run at ss_cold 143 ns
+* in, when the assist started after en.
 set xtrtol=3
 set wr_vecnames
 set wr_singlescale
