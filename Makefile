@@ -19,9 +19,35 @@ CTRL_SYNTH = read_liberty -lib $(LIBERTY); \
 	write_json build/ctrl.json; \
 	write_verilog -noattr -noexpr build/ctrl_gates.v
 
-.PHONY: all clean
+.PHONY: all clean layout extracted
 
-all: build/ctrl.spice build/ctrl.vvp
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS = sw bias cmfb out
+
+all: build/ctrl.spice build/ctrl.vvp layout extracted
+
+# each block in its own Magic run, then the core that places and wires them
+layout: build/layout/core.mag
+
+build/blocks/%.done: layout/%.tcl
+	rm -rf build/blocks/$*
+	mkdir -p build/blocks/$*
+	cd build/blocks/$* && $(MAGIC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	test -f build/blocks/$*/build/layout/$*.mag
+	touch $@
+
+build/layout/core.mag: layout/core.tcl $(BLOCKS:%=build/blocks/%.done)
+	rm -rf build/layout
+	$(MAGIC) layout/core.tcl > build/core_magic.log 2>&1 < /dev/null
+	test -f $@
+
+# Magic's netlist of the core as signoff extracts it, with its parallel transistors merged for
+# simulation
+extracted: build/extracted/core_merged.spice
+
+build/extracted/core_merged.spice: build/layout/core.mag scripts/merge_parallel.py
+	signoff extract signoff/extra/magic.toml core
+	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
 
 build/ctrl.json: rtl/ctrl.sv
 	mkdir -p build

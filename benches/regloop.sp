@@ -6,7 +6,10 @@ doocp loop gain of the five regulating amplifiers of the output stage
 * The loops are broken between each regulator and its hand-over switches, which lie inside
 * the output stage, so the bench wires the blocks of the core itself and needs their
 * schematic netlists. The wiring follows the core and out cells.
+.include cells/bias.spice
+.include cells/sw.spice
 .include cells/out.spice
+.include cells/cmfb.spice
 
 * the kit varactor can fail the operating point, and 1 Tohm from every node to ground cures it.
 * gmin and source stepping are off because their iterates overflow the varactor's charge.
