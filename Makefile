@@ -43,11 +43,11 @@ build/layout/core.mag: layout/core.tcl $(BLOCKS:%=build/blocks/%.done)
 
 # Magic's netlist of the core as signoff extracts it, with its parallel transistors merged for
 # simulation
-extracted: build/extracted/core_merged.spice
+extracted: build/extracted/core_reduced.spice
 
-build/extracted/core_merged.spice: build/layout/core.mag scripts/merge_parallel.py
+build/extracted/core_reduced.spice: build/layout/core.mag scripts/reduce_netlist.py
 	signoff extract signoff/extra/magic.toml core
-	$(PYTHON) scripts/merge_parallel.py build/extracted/core.spice $@
+	$(PYTHON) scripts/reduce_netlist.py build/extracted/core.spice $@
 
 build/ctrl.json: rtl/ctrl.sv
 	mkdir -p build

@@ -26,6 +26,19 @@ def _is_number(token):
     return True
 
 
+def vector_key(name):
+    """A vector name as written in either netlist of a block.
+
+    In an extracted netlist the inner nets of a drawn cell are flat, so v(xcore.xout.oa) of
+    the schematic is written v(xcore.xout_oa).
+    """
+    name = name.lower()
+    if "(" in name and name.endswith(")"):
+        kind, inner = name[:-1].split("(", 1)
+        return f"{kind}({inner.replace('.', '_')})"
+    return name
+
+
 def read(path, names, min_rows=10):
     """Read a wrdata file into a dict keyed by 'time' and the expected vector names.
 
@@ -64,9 +77,9 @@ def read(path, names, min_rows=10):
     else:
         raise MeasureError(f"{path}: {width} columns, expected {count} vectors")
     if header is not None:
-        expected = ["time"] * len(time_columns) + [name.lower() for name in names]
+        expected = ["time"] * len(time_columns) + [vector_key(name) for name in names]
         found = [header[i] for i in time_columns + value_columns] if len(header) == width else header
-        if found != expected:
+        if [vector_key(name) for name in found] != expected:
             raise MeasureError(f"{path}: columns {' '.join(header)}, expected {' '.join(names)}")
     for column in time_columns[1:]:
         if not np.array_equal(data[:, column], data[:, 0]):

@@ -58,3 +58,20 @@ def test_unequal_time_columns(tmp_path):
     path.write_text("\n".join(rows) + "\n")
     with pytest.raises(MeasureError, match="time columns"):
         wrdata.read(path, NAMES)
+
+
+def test_extracted_inner_net_names(tmp_path):
+    time = np.linspace(0, 1e-9, 20)
+    generate.write_wrdata(tmp_path / "x.dat", time, [time * 3, time], ["v(xcore.xout_oa)", "v(xcore.xout_ob)"],
+                          "single", True)
+    data = wrdata.read(tmp_path / "x.dat", ["v(xcore.xout.oa)", "v(xcore.xout.ob)"])
+    assert data["v(xcore.xout.oa)"] == pytest.approx(time * 3)
+    assert data["v(xcore.xout.ob)"] == pytest.approx(time)
+
+
+def test_extracted_names_still_checked(tmp_path):
+    time = np.linspace(0, 1e-9, 20)
+    generate.write_wrdata(tmp_path / "x.dat", time, [time * 3, time], ["v(xcore.xout_ob)", "v(xcore.xout_oa)"],
+                          "single", True)
+    with pytest.raises(MeasureError, match="columns"):
+        wrdata.read(tmp_path / "x.dat", ["v(xcore.xout.oa)", "v(xcore.xout.ob)"])

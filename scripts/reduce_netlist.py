@@ -1,11 +1,13 @@
-"""Merge the parallel transistors of an extracted netlist for simulation.
+"""Reduce an extracted netlist for simulation by merging its parallel transistors.
 
 Magic extracts every finger and every unit of a common-centroid array as its own device, so
-the extracted core holds about five times the transistors of its schematic, and ngspice's
-time goes with the transistor count. Devices of one model and length on the same four nets
-are one device: their widths, junction areas and perimeters add, and nf counts the fingers.
+the extracted core holds about four times the transistors of its schematic, and ngspice's
+time goes with their count. Transistors of one model and length on the same four nets are
+one device: their widths, junction areas and perimeters add, and nf counts the fingers.
 Dummies with gate, drain and source on one net carry no current and are dropped. Resistors,
-capacitors and every other line pass through unchanged.
+capacitors and every other line pass through unchanged. The segments of a folded resistor
+stay apart, because signoff compares each resistor's length with the schematic's and the
+kit's model gives every segment its own contact resistance.
 """
 
 import argparse
@@ -14,6 +16,7 @@ import sys
 from collections import OrderedDict
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
+
 ADDED = ("w", "ad", "as", "pd", "ps")
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -123,13 +126,13 @@ def main(argv=None):
             raise NetlistError(f"{args.source}: no subcircuit")
         merged = merge(lines)
     except (OSError, NetlistError) as error:
-        print(f"merge_parallel: error: {error}", file=sys.stderr)
+        print(f"reduce_netlist: error: {error}", file=sys.stderr)
         return 1
     before = sum(1 for line in lines if line[:1] in "Xx" and MOS.search(line))
     after = sum(1 for line in merged if line[:1] in "Xx" and MOS.search(line))
     with open(args.target, "w") as file:
         file.write("\n".join(merged) + "\n")
-    print(f"merge_parallel: {before} transistors merged into {after}")
+    print(f"reduce_netlist: {before} transistors merged into {after}")
     return 0
 
 
