@@ -1,5 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 LIBERTY = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 CELL_VERILOG = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -19,7 +20,7 @@ CTRL_SYNTH = read_liberty -lib $(LIBERTY); \
 	write_json build/ctrl.json; \
 	write_verilog -noattr -noexpr build/ctrl_gates.v
 
-.PHONY: all clean layout extracted
+.PHONY: all clean layout extracted plots
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS = sw bias cmfb out
@@ -61,6 +62,10 @@ build/ctrl.vvp: build/ctrl.json
 
 build/ctrl.spice: build/ctrl.json scripts/json2spice.py
 	$(PYTHON) scripts/json2spice.py build/ctrl.json $(CELL_SPICE) $@ --top ctrl --ports "$(CTRL_PORTS)"
+
+# the layout picture of the documentation, committed
+plots: build/extracted/core_reduced.spice
+	$(PYTHON_EXE) scripts/plot_layout.py build/extracted/core.gds doc/core_layout.png
 
 clean:
 	rm -rf build
