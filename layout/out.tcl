@@ -222,6 +222,22 @@ proc track {y w col xs} {
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     hw metal2 $y $x0 $x1 [expr {max($w, 0.26)}]
+    return [list $x0 $x1]
+}
+
+# tracks of a symmetric pair drawn over the same span, so that both carry the same wire and neighbours
+proc even {w args} {
+    set a {}
+    set b {}
+    foreach {y span} $args {lappend a [lindex $span 0]; lappend b [lindex $span 1]}
+    set a [tcl::mathfunc::min {*}$a]
+    set b [tcl::mathfunc::max {*}$b]
+    foreach {y span} $args {hw metal2 $y $a $b [expr {max($w, 0.26)}]}
+}
+
+# quiet met2 track tied to a supply column, beside a pair whose other member has a supply neighbour
+proc shield {net y w x1} {
+    track $y $w $net [list $x1]
 }
 
 # ring ties of a band on one met2 rail
@@ -276,8 +292,9 @@ proc devnames {specs} {
 
 proc bridge {a b y w} {
     global C
-    track $y $w $a [list [lindex $C($b) 0]]
+    set span [track $y $w $a [list [lindex $C($b) 0]]]
     tapcol $b $y $w
+    return $span
 }
 
 proc well {devs} {
@@ -420,12 +437,13 @@ proc regulator {kind s X Y sense ref out bias} {
 proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
 # west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
-# and chop and chopb share x with vbp and vrefp, which only run north of them
+# and chop and chopb share x with vbp and vrefp, which only run north of them. Each pair is mirrored about
+# its own centre with quiet bias columns outside it, so that both members see the same neighbours.
 set x 1.5
 foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
 set x 7.0
-foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 dump 1.2 vsink 0.5 da 1.2 vrefn 0.5 db 1.2 vbrp 0.5
-    gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5} {
+foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 da 1.2 vsink 0.5 db 1.2 vrefn 0.5 oa 0.5 gcp 0.5
+    gcn 0.5 ob 0.5 vbrp 0.5 dump 1.2 gr 0.5 pg1 0.5 pg2 0.5} {
     defcol $n $x $w
     set x [expr {$x + 1.4}]
 }
@@ -433,10 +451,10 @@ defcol chop [lindex $C(vbp) 0] 0.5
 defcol chopb [lindex $C(vrefp) 0] 0.5
 set xd [expr {$x + 0.4}]
 
-# columns east of the nmos, logic and cascode rows, which end near x = 181
+# columns east of the nmos, logic and cascode rows, which end near x = 181; the sink side mirrored about its centre
 set x 184.5
-foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
-    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 ox 0.5 1.6
+    gkp 0.5 1.6 gkn 0.5 1.6 oy 0.5 1.6 dy 1.2 1.8 pg1b 0.5 1.6 pg2b 0.5 1.6} {
     defcol $n $x $w
     set x [expr {$x + $p}]
 }
@@ -448,12 +466,19 @@ set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
 set rye [lindex $s 0]
 track [lindex $r 5] 0.3 vbrp [list $xd]
 track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
+
+# regulator exits, each pair over one span between quiet tracks
 set y [lindex $r 1]
-bridge rx.sn dx [expr {$y + 0.6}] 0.4
-bridge rx.o ox [expr {$y + 1.3}] 0.4
-bridge ry.sn dy [expr {$y + 2.0}] 0.4
-bridge ry.o oy [expr {$y + 2.7}] 0.4
-set rntop [expr {$y + 2.7}]
+set ox [bridge rx.o ox [expr {$y + 1.3}] 0.4]
+set dx [bridge rx.sn dx [expr {$y + 2.0}] 0.4]
+set dy [bridge ry.sn dy [expr {$y + 2.7}] 0.4]
+set oy [bridge ry.o oy [expr {$y + 3.4}] 0.4]
+even 0.4 [expr {$y + 1.3}] $ox [expr {$y + 3.4}] $oy
+even 0.4 [expr {$y + 2.0}] $dx [expr {$y + 2.7}] $dy
+set xs [expr {max([lindex $oy 1], [lindex $dy 1])}]
+shield vss [expr {$y + 0.6}] 0.4 $xs
+shield vss [expr {$y + 4.1}] 0.4 $xs
+set rntop [expr {$y + 4.1}]
 
 # nmos row: sinks x and y in common centroid between shorted dummies, then the sink choppers and the nmos
 # cascodes, each pair in common centroid between shorted dummies
@@ -507,9 +532,15 @@ set g [expr {[rowtop $nr] + 0.9}]
 gt vsink $g 0.4 vsink $nr
 gt pg2b [expr {$g + 0.7}] 0.4 pg2b $nr
 gt pg1b [expr {$g + 1.4}] 0.4 pg1b $nr
-gt gkp [expr {$g + 2.1}] 0.4 gkp $nr
-gt gkn [expr {$g + 2.8}] 0.4 gkn $nr
-set yn4 [above [expr {$g + 2.8}] 1]
+set kp [gt gkp [expr {$g + 2.8}] 0.4 gkp $nr]
+set kn [gt gkn [expr {$g + 3.5}] 0.4 gkn $nr]
+even 0.4 [expr {$g + 2.8}] $kp [expr {$g + 3.5}] $kn
+
+# the cascode gates between quiet tracks, away from the sink chopper gates
+set xs [expr {max([lindex $kp 1], [lindex $kn 1])}]
+shield vss [expr {$g + 2.1}] 0.4 $xs
+shield vss [expr {$g + 4.2}] 0.4 $xs
+set yn4 [above [expr {$g + 4.2}] 1]
 
 # phase logic, one stage per output; each stage's pmos sits over its nmos with the output column after it
 set stages {
@@ -529,18 +560,31 @@ set stages {
     {{d4p pfet_01v8 0.15 4 1 vdd pg2b p2d}} {{d4n nfet_01v8 0.15 2 1 vss pg2b p2d}} pg2b
 }
 
+# hand-over tracks in mirror order, outer pair and inner pair each over one span
+proc pairs {y0 devs nets} {
+    set k 0
+    foreach net $nets {
+        set y($k) [expr {$y0 + 1.5 + 0.7 * $k}]
+        set span($k) [sd $net $y($k) 0.4 $net $devs]
+        incr k
+    }
+    even 0.4 $y(0) $span(0) $y(3) $span(3)
+    even 0.4 $y(1) $span(1) $y(2) $span(2)
+}
+
 # hand-over switches, nmos halves
+# hand-over switches in mirror order, a side against b side, so that each regulator output sees its twin
 set ln {
     {ta1n nfet_01v8_lvt 0.15 6 2 gcp oa p1d}
     {ta2n nfet_01v8_lvt 0.15 6 2 gcn oa p2d}
-    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
     {tb2n nfet_01v8_lvt 0.15 6 2 gcp ob p2d}
+    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
 }
 set rn {
     {tx1n nfet_01v8_lvt 0.15 4 2 gkp ox p1d}
     {tx2n nfet_01v8_lvt 0.15 4 2 gkn ox p2d}
-    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
     {ty2n nfet_01v8_lvt 0.15 4 2 gkp oy p2d}
+    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
 }
 set x [place_row $xd $yn4 0.8 $ln]
 set x [expr {$x + 2.0}]
@@ -560,8 +604,7 @@ set ln [devnames $ln]
 set rn [devnames $rn]
 foreach d $n4 {if {$D($d,o) eq "vss"} {down $d o}; if {$D($d,e) eq "vss"} {down $d e}}
 rail 1 vss $n4
-foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $ln}
-foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $rn}
+foreach {y0 devs nets} [list $yn4 $ln {oa gcp gcn ob} $yn4 $rn {ox gkp gkn oy}] {pairs $y0 $devs $nets}
 foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
 set g [expr {[rowtop $n4] + 0.9}]
 gt p1d $g 0.3 m.p1d $n4
@@ -580,14 +623,14 @@ set yp4 [above [expr {$g + 4.9}] 1]
 set lp {
     {ta1p pfet_01v8_lvt 0.35 8 2 gcp oa p1bd}
     {ta2p pfet_01v8_lvt 0.35 8 2 gcn oa p2bd}
-    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
     {tb2p pfet_01v8_lvt 0.35 8 2 gcp ob p2bd}
+    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
 }
 set rp {
     {tx1p pfet_01v8_lvt 0.35 10 4 gkp ox p1bd}
     {tx2p pfet_01v8_lvt 0.35 10 4 gkn ox p2bd}
-    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
     {ty2p pfet_01v8_lvt 0.35 10 4 gkp oy p2bd}
+    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
 }
 place_row $xd $yp4 0.8 $lp
 set p4 [devnames $lp]
@@ -602,8 +645,7 @@ lappend p4 {*}$rp
 well $p4
 foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
 rail 1 vdd $p4
-foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $lp}
-foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $rp}
+foreach {y0 devs nets} [list $yp4 $lp {oa gcp gcn ob} $yp4 $rp {ox gkp gkn oy}] {pairs $y0 $devs $nets}
 foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
 sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
@@ -664,11 +706,17 @@ set vcpy [expr {$yp3 + 9.7}]
 set g [expr {[rowtop $pr] + 0.9}]
 gt pg1 $g 0.4 pg1 $pr
 gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
-gt gcp [expr {$g + 1.4}] 0.4 gcp $pr
-gt gcn [expr {$g + 2.1}] 0.4 gcn $pr
-gt gr [expr {$g + 2.8}] 0.4 gr $pr
-gt vbrp [expr {$g + 3.5}] 0.4 vbrp $pr
-set y [above [expr {$g + 3.5}] 2]
+set cp [gt gcp [expr {$g + 2.1}] 0.4 gcp $pr]
+set cn [gt gcn [expr {$g + 2.8}] 0.4 gcn $pr]
+even 0.4 [expr {$g + 2.1}] $cp [expr {$g + 2.8}] $cn
+
+# the cascode gates between quiet tracks, away from the chopper gates and the dump cascode gate
+set xs [expr {max([lindex $cp 1], [lindex $cn 1])}]
+shield vss [expr {$g + 1.4}] 0.4 $xs
+shield vss [expr {$g + 3.5}] 0.4 $xs
+gt gr [expr {$g + 4.2}] 0.4 gr $pr
+gt vbrp [expr {$g + 4.9}] 0.4 vbrp $pr
+set y [above [expr {$g + 4.9}] 2]
 
 # sources a and b in two rows of common-centroid units, the dump replica in the same units beside them
 set rows {{a b b a a b b a} {b a a b b a a b}}
@@ -690,8 +738,12 @@ foreach order $rows r {0 1} {
     foreach d $n {down $d e}
     foreach d [list sd${r}0 sd${r}1 sd${r}2] {down $d o; gshort $d}
     rail 2 vdd $n
-    sd da [expr {$y + 1.9}] 1.0 da $n
-    sd db [expr {$y + 3.2}] 1.0 db $n
+    # da and db trade tracks in the second row, so that each lies once beside the rail and once beside dump
+    set ya [expr {$y + 1.9}]
+    set yb [expr {$y + 3.2}]
+    if {$r == 1} {lassign [list $yb $ya] ya yb}
+    sd da $ya 1.0 da $n
+    sd db $yb 1.0 db $n
     sd dump [expr {$y + 4.5}] 1.0 dump $n
     if {$r == 0} {set dumpy [expr {$y + 4.5}]}
     set g [expr {[rowtop $n] + 0.9}]
@@ -701,7 +753,7 @@ foreach order $rows r {0 1} {
 
 # regulator exits
 set e [expr {$g + 0.8}]
-foreach {a b} {ra.sn da ra.o oa rb.sn db rb.o ob rr.sn dump rr.o gr} {
+foreach {a b} {rr.sn dump rr.o gr - vss ra.o oa ra.sn da rb.sn db rb.o ob - vss} {
     lappend exits $a $b $e
     set e [expr {$e + 0.7}]
 }
@@ -714,7 +766,14 @@ set t [regulator p rr [lindex $s 0] $y dump vrefp gr vbrn]
 set rre [lindex $t 0]
 track [lindex $r 3] 0.3 vbrn [list $xd]
 track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
-foreach {a b e} $exits {bridge $a $b $e 0.4}
+foreach {a b e} $exits {
+    if {$a ne "-"} {set span($b) [bridge $a $b $e 0.4]; set at($b) $e}
+}
+even 0.4 $at(oa) $span(oa) $at(ob) $span(ob)
+even 0.4 $at(da) $span(da) $at(db) $span(db)
+foreach {a b e} $exits {
+    if {$a eq "-"} {shield vss $e 0.4 [expr {max([lindex $span(ob) 1], [lindex $span(db) 1])}]}
+}
 set room 26.0
 set ytop [expr {[lindex $r 1] + 1.0 + $room}]
 set xs {}
