@@ -597,7 +597,9 @@ foreach {ps ns out} $stages {
     defcol m.$out [expr {$e}] 0.4
     set x [expr {$e + 0.8}]
 }
-set x [expr {$x + 1.2}]
+# the sink side switches sit near the east columns, so that their long tracks do not run beside the sink
+# chopper gate bridges
+set x [expr {max($x + 1.2, [lindex $C(vctrlp) 0] - 26.0)}]
 place_row $x $yn4 0.8 $rn
 lappend n4 {*}[devnames $rn]
 set ln [devnames $ln]
@@ -644,7 +646,7 @@ set rp [devnames $rp]
 lappend p4 {*}$rp
 well $p4
 foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
-rail 1 vdd $p4
+rail 1 vdd $p4 [list [lindex $C(oy) 0]]
 foreach {y0 devs nets} [list $yp4 $lp {oa gcp gcn ob} $yp4 $rp {ox gkp gkn oy}] {pairs $y0 $devs $nets}
 foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
