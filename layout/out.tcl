@@ -521,13 +521,19 @@ set n1 [devnames $specs]
 set nr [concat $n3 $n2 $n1]
 foreach d {nd0 nd1 nd2 nd3} {down $d e; down $d o; gshort $d}
 rail 2 vss $nr
-sd dx [expr {$y + 1.9}] 1.0 dx $nr
-sd dy [expr {$y + 3.2}] 1.0 dy $nr
-sd qp [expr {$y + 4.5}] 1.0 qp $nr
-sd qn [expr {$y + 5.8}] 1.0 qn $nr
-sd vctrlp [expr {$y + 7.1}] 1.0 vctrlp $nr
-sd vctrln [expr {$y + 8.4}] 1.0 vctrln $nr
-set vcny [expr {$y + 8.4}]
+
+# drain tracks in mirror order, each pair over one span
+set k 0
+foreach net {vctrlp qp dx dy qn vctrln} {
+    set at($net) [expr {$y + 1.9 + 1.3 * $k}]
+    set span($net) [sd $net $at($net) 1.0 $net $nr]
+    incr k
+}
+foreach {a b} {vctrlp vctrln qp qn dx dy} {even 1.0 $at($a) $span($a) $at($b) $span($b)}
+set vcny $at(vctrln)
+
+# quiet track over vctrln as far from it as the rail under vctrlp
+shield vss [expr {$at(vctrln) + 2.44}] 1.0 [lindex $span(vctrlp) 1]
 set g [expr {[rowtop $nr] + 0.9}]
 gt vsink $g 0.4 vsink $nr
 gt pg2b [expr {$g + 0.7}] 0.4 pg2b $nr
@@ -570,6 +576,7 @@ proc pairs {y0 devs nets} {
     }
     even 0.4 $y(0) $span(0) $y(3) $span(3)
     even 0.4 $y(1) $span(1) $y(2) $span(2)
+    return [expr {max([lindex $span(0) 1], [lindex $span(3) 1])}]
 }
 
 # hand-over switches, nmos halves
@@ -606,7 +613,10 @@ set ln [devnames $ln]
 set rn [devnames $rn]
 foreach d $n4 {if {$D($d,o) eq "vss"} {down $d o}; if {$D($d,e) eq "vss"} {down $d e}}
 rail 1 vss $n4
-foreach {y0 devs nets} [list $yn4 $ln {oa gcp gcn ob} $yn4 $rn {ox gkp gkn oy}] {pairs $y0 $devs $nets}
+foreach {y0 devs nets} [list $yn4 $ln {oa gcp gcn ob} $yn4 $rn {ox gkp gkn oy}] {set e [pairs $y0 $devs $nets]}
+
+# quiet track over the hand-over tracks as far from them as the rail under them
+shield vss [expr {$yn4 + 5.14}] 1.0 $e
 foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
 set g [expr {[rowtop $n4] + 0.9}]
 gt p1d $g 0.3 m.p1d $n4
@@ -647,7 +657,8 @@ lappend p4 {*}$rp
 well $p4
 foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
 rail 1 vdd $p4 [list [lindex $C(oy) 0]]
-foreach {y0 devs nets} [list $yp4 $lp {oa gcp gcn ob} $yp4 $rp {ox gkp gkn oy}] {pairs $y0 $devs $nets}
+foreach {y0 devs nets} [list $yp4 $lp {oa gcp gcn ob} $yp4 $rp {ox gkp gkn oy}] {set e [pairs $y0 $devs $nets]}
+shield vdd [expr {$yp4 + 5.14}] 1.0 $e
 foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
 sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
@@ -692,19 +703,23 @@ set pr [devnames $specs]
 well $pr
 down rf e
 rail 1 vdd $pr
-sd fp [expr {$yp3 + 1.9}] 1.0 fp $pr
-sd da [expr {$yp3 + 3.2}] 1.0 da $pr
-sd db [expr {$yp3 + 4.5}] 1.0 db $pr
-sd fn [expr {$yp3 + 5.8}] 1.0 fn $pr
-sd dump [expr {$yp3 + 7.1}] 1.0 dump $pr
-sd vss [expr {$yp3 + 8.4}] 1.0 vss $pr
-sd vctrlp [expr {$yp3 + 9.7}] 1.0 vctrlp $pr
-sd vctrln [expr {$yp3 + 11.0}] 1.0 vctrln $pr
+
+# fold node and drain tracks in mirror order with quiet tracks outside them, each pair over one span;
+# the dummies' vdd track runs the whole row to part dump from vctrlp
+set y $yp3
+foreach {net step} {fp 1.9 da 1.3 db 1.3 fn 1.3 vss 1.94 dump 1.3 vdd 1.3 vctrlp 1.3 vctrln 1.3} {
+    set y [expr {$y + $step}]
+    set at($net) $y
+    if {$net ne "vdd"} {set span($net) [sd $net $at($net) 1.0 $net $pr]}
+}
+foreach {a b} {fp fn da db vctrlp vctrln} {even 1.0 $at($a) $span($a) $at($b) $span($b)}
 foreach d {pd0 pd1 pd2} {gshort $d}
-sd vdd [expr {$yp3 + 12.3}] 1.0 vdd {pd0 pd1 pd2}
-set fpy [expr {$yp3 + 1.9}]
-set fny [expr {$yp3 + 5.8}]
-set vcpy [expr {$yp3 + 9.7}]
+sd vdd $at(vdd) 1.0 vdd {pd0 pd1 pd2}
+track $at(vdd) 1.0 vdd [list [lindex $span(vctrlp) 1]]
+shield vdd [expr {$at(vctrln) + 1.3}] 1.0 [lindex $span(vctrlp) 1]
+set fpy $at(fp)
+set fny $at(fn)
+set vcpy $at(vctrlp)
 set g [expr {[rowtop $pr] + 0.9}]
 gt pg1 $g 0.4 pg1 $pr
 gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
