@@ -657,7 +657,8 @@ lappend p4 {*}$rp
 well $p4
 foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
 rail 1 vdd $p4 [list [lindex $C(oy) 0]]
-foreach {y0 devs nets} [list $yp4 $lp {oa gcp gcn ob} $yp4 $rp {ox gkp gkn oy}] {set e [pairs $y0 $devs $nets]}
+# inner pair reversed against the nmos half, so that each output lies once beside either cascode gate
+foreach {y0 devs nets} [list $yp4 $lp {oa gcn gcp ob} $yp4 $rp {ox gkn gkp oy}] {set e [pairs $y0 $devs $nets]}
 shield vdd [expr {$yp4 + 5.14}] 1.0 $e
 foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
