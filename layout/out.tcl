@@ -438,12 +438,13 @@ proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
 # west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
 # and chop and chopb share x with vbp and vrefp, which only run north of them. Each pair is mirrored about
-# its own centre with quiet bias columns outside it, so that both members see the same neighbours.
+# its own centre with quiet bias columns outside it, so that both members see the same neighbours. The
+# quiet column beside ob stands for vsink beside oa and is tied to the vss shields it crosses.
 set x 1.5
 foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
 set x 7.0
-foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 da 1.2 vsink 0.5 db 1.2 vrefn 0.5 oa 0.5 gcp 0.5
-    gcn 0.5 ob 0.5 vbrp 0.5 dump 1.2 gr 0.5 pg1 0.5 pg2 0.5} {
+foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 da 1.2 dump 1.2 db 1.2 vsink 0.5 oa 0.5 vrefn 0.5
+    gcp 0.5 gcn 0.5 vbrp 0.5 ob 0.5 quiet 0.5 gr 0.5 pg1 0.5 pg2 0.5} {
     defcol $n $x $w
     set x [expr {$x + 1.4}]
 }
@@ -617,6 +618,7 @@ foreach {y0 devs nets} [list $yn4 $ln {oa gcp gcn ob} $yn4 $rn {ox gkp gkn oy}] 
 
 # quiet track over the hand-over tracks as far from them as the rail under them
 shield vss [expr {$yn4 + 5.14}] 1.0 $e
+tapcol quiet [expr {$yn4 + 5.14}] 1.0
 foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
 set g [expr {[rowtop $n4] + 0.9}]
 gt p1d $g 0.3 m.p1d $n4
@@ -627,8 +629,11 @@ gt p1 [expr {$g + 2.8}] 0.3 m.p1 $n4
 gt p2 [expr {$g + 2.8}] 0.3 m.p2 $n4
 gt p1x [expr {$g + 3.5}] 0.3 m.p1x $n4
 gt p2x [expr {$g + 3.5}] 0.3 m.p2x $n4
-bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3
-bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3
+
+# the switch gate bridges of both phases run the same length
+set a [bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3]
+set b [bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3]
+even 0.3 [expr {$g + 4.2}] $a [expr {$g + 4.9}] $b
 set yp4 [above [expr {$g + 4.9}] 1]
 
 # hand-over switches, pmos halves, and the pmos of the phase logic
@@ -674,8 +679,9 @@ gt p2 [expr {$g + 3.5}] 0.3 m.p2 $p4
 gt p1x [expr {$g + 4.2}] 0.3 m.p1x $p4
 gt p2x [expr {$g + 4.2}] 0.3 m.p2x $p4
 gt p1d [expr {$g + 4.9}] 0.3 m.p1d $p4
-bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
-bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
+set a [bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3]
+set b [bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3]
+even 0.3 [expr {$g + 5.6}] $a [expr {$g + 6.3}] $b
 set yp3 [above [expr {$g + 6.3}] 1]
 
 # pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
@@ -730,8 +736,10 @@ even 0.4 [expr {$g + 2.1}] $cp [expr {$g + 2.8}] $cn
 
 # the cascode gates between quiet tracks, away from the chopper gates and the dump cascode gate
 set xs [expr {max([lindex $cp 1], [lindex $cn 1])}]
-shield vss [expr {$g + 1.4}] 0.4 $xs
-shield vss [expr {$g + 3.5}] 0.4 $xs
+foreach k {1.4 3.5} {
+    shield vss [expr {$g + $k}] 0.4 $xs
+    tapcol quiet [expr {$g + $k}] 0.4
+}
 gt gr [expr {$g + 4.2}] 0.4 gr $pr
 gt vbrp [expr {$g + 4.9}] 0.4 vbrp $pr
 set y [above [expr {$g + 4.9}] 2]
@@ -790,7 +798,10 @@ foreach {a b e} $exits {
 even 0.4 $at(oa) $span(oa) $at(ob) $span(ob)
 even 0.4 $at(da) $span(da) $at(db) $span(db)
 foreach {a b e} $exits {
-    if {$a eq "-"} {shield vss $e 0.4 [expr {max([lindex $span(ob) 1], [lindex $span(db) 1])}]}
+    if {$a eq "-"} {
+        shield vss $e 0.4 [expr {max([lindex $span(ob) 1], [lindex $span(db) 1])}]
+        tapcol quiet $e 0.4
+    }
 }
 set room 26.0
 set ytop [expr {[lindex $r 1] + 1.0 + $room}]
