@@ -567,6 +567,20 @@ set stages {
     {{d4p pfet_01v8 0.15 4 1 vdd pg2b p2d}} {{d4n nfet_01v8 0.15 2 1 vss pg2b p2d}} pg2b
 }
 
+proc phases {g devs nets} {
+    global C
+    set k 0
+    foreach net $nets {
+        set col [expr {[info exists C(m.$net)] ? "m.$net" : $net}]
+        set y($net) [expr {$g + 0.7 * $k}]
+        set span($net) [gt $net $y($net) 0.3 $col $devs]
+        incr k
+    }
+    foreach {a b} {chop chopb p1d p2d p1bd p2bd} {
+        if {[info exists y($a)]} {even 0.3 $y($a) $span($a) $y($b) $span($b)}
+    }
+}
+
 # hand-over tracks in mirror order, outer pair and inner pair each over one span
 proc pairs {y0 devs nets} {
     set k 0
@@ -621,20 +635,21 @@ shield vss [expr {$yn4 + 5.14}] 1.0 $e
 tapcol quiet [expr {$yn4 + 5.14}] 1.0
 foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
 set g [expr {[rowtop $n4] + 0.9}]
-gt p1d $g 0.3 m.p1d $n4
-gt p2d [expr {$g + 0.7}] 0.3 m.p2d $n4
-gt chopb [expr {$g + 1.4}] 0.3 chopb $n4
-gt chop [expr {$g + 2.1}] 0.3 chop $n4
+
+# phase gates in mirror order, each pair over one span
+phases $g $n4 {chop p1d p2d chopb}
 gt p1 [expr {$g + 2.8}] 0.3 m.p1 $n4
 gt p2 [expr {$g + 2.8}] 0.3 m.p2 $n4
 gt p1x [expr {$g + 3.5}] 0.3 m.p1x $n4
 gt p2x [expr {$g + 3.5}] 0.3 m.p2x $n4
 
-# the switch gate bridges of both phases run the same length
-set a [bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3]
-set b [bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3]
-even 0.3 [expr {$g + 4.2}] $a [expr {$g + 4.9}] $b
-set yp4 [above [expr {$g + 4.9}] 1]
+# the switch gate bridges of both phases run the same length between quiet neighbours, a shield under
+# them and the rail of the next row over them
+set a [bridge m.pg1b pg1b [expr {$g + 4.9}] 0.3]
+set b [bridge m.pg2b pg2b [expr {$g + 5.6}] 0.3]
+even 0.3 [expr {$g + 4.9}] $a [expr {$g + 5.6}] $b
+shield vss [expr {$g + 4.2}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
+set yp4 [above [expr {$g + 5.6}] 1]
 
 # hand-over switches, pmos halves, and the pmos of the phase logic
 set lp {
@@ -669,20 +684,16 @@ foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
 sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
 set g [expr {[rowtop $p4] + 0.9}]
-gt p1bd $g 0.3 m.p1bd $p4
-gt p2bd [expr {$g + 0.7}] 0.3 m.p2bd $p4
-gt p2d [expr {$g + 1.4}] 0.3 m.p2d $p4
-gt chopb [expr {$g + 2.1}] 0.3 chopb $p4
-gt chop [expr {$g + 2.8}] 0.3 chop $p4
-gt p1 [expr {$g + 3.5}] 0.3 m.p1 $p4
-gt p2 [expr {$g + 3.5}] 0.3 m.p2 $p4
-gt p1x [expr {$g + 4.2}] 0.3 m.p1x $p4
-gt p2x [expr {$g + 4.2}] 0.3 m.p2x $p4
-gt p1d [expr {$g + 4.9}] 0.3 m.p1d $p4
-set a [bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3]
-set b [bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3]
-even 0.3 [expr {$g + 5.6}] $a [expr {$g + 6.3}] $b
-set yp3 [above [expr {$g + 6.3}] 1]
+phases $g $p4 {chop p1d p1bd p2bd p2d chopb}
+gt p1 [expr {$g + 4.2}] 0.3 m.p1 $p4
+gt p2 [expr {$g + 4.2}] 0.3 m.p2 $p4
+gt p1x [expr {$g + 4.9}] 0.3 m.p1x $p4
+gt p2x [expr {$g + 4.9}] 0.3 m.p2x $p4
+set a [bridge m.pg1 pg1 [expr {$g + 6.3}] 0.3]
+set b [bridge m.pg2 pg2 [expr {$g + 7.0}] 0.3]
+even 0.3 [expr {$g + 6.3}] $a [expr {$g + 7.0}] $b
+shield vdd [expr {$g + 5.6}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
+set yp3 [above [expr {$g + 7.0}] 1]
 
 # pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
 # and the dump cascode; shorted dummies close the groups, and the dump cascode closes the cascode group
@@ -728,8 +739,10 @@ set fpy $at(fp)
 set fny $at(fn)
 set vcpy $at(vctrlp)
 set g [expr {[rowtop $pr] + 0.9}]
-gt pg1 $g 0.4 pg1 $pr
-gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
+set a [gt pg1 $g 0.4 pg1 $pr]
+set b [gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr]
+even 0.4 $g $a [expr {$g + 0.7}] $b
+shield vss [expr {$g - 0.7}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
 set cp [gt gcp [expr {$g + 2.1}] 0.4 gcp $pr]
 set cn [gt gcn [expr {$g + 2.8}] 0.4 gcn $pr]
 even 0.4 [expr {$g + 2.1}] $cp [expr {$g + 2.8}] $cn
