@@ -222,6 +222,22 @@ proc track {y w col xs} {
     set x0 [expr {[tcl::mathfunc::min {*}$xs] - 0.16}]
     set x1 [expr {[tcl::mathfunc::max {*}$xs] + 0.16}]
     hw metal2 $y $x0 $x1 [expr {max($w, 0.26)}]
+    return [list $x0 $x1]
+}
+
+# tracks of a symmetric pair drawn over the same span, so that both carry the same wire and neighbours
+proc even {w args} {
+    set a {}
+    set b {}
+    foreach {y span} $args {lappend a [lindex $span 0]; lappend b [lindex $span 1]}
+    set a [tcl::mathfunc::min {*}$a]
+    set b [tcl::mathfunc::max {*}$b]
+    foreach {y span} $args {hw metal2 $y $a $b [expr {max($w, 0.26)}]}
+}
+
+# quiet met2 track tied to a supply column, beside a pair whose other member has a supply neighbour
+proc shield {net y w x1} {
+    track $y $w $net [list $x1]
 }
 
 # ring ties of a band on one met2 rail
@@ -276,8 +292,9 @@ proc devnames {specs} {
 
 proc bridge {a b y w} {
     global C
-    track $y $w $a [list [lindex $C($b) 0]]
+    set span [track $y $w $a [list [lindex $C($b) 0]]]
     tapcol $b $y $w
+    return $span
 }
 
 proc well {devs} {
@@ -420,12 +437,14 @@ proc regulator {kind s X Y sense ref out bias} {
 proc above {y w} {return [expr {$y + 0.5 + $w - 0.46}]}
 
 # west columns; the ones that reach the north or south edge sit 2.8 apart so that their pads clear each other,
-# and chop and chopb share x with vbp and vrefp, which only run north of them
+# and chop and chopb share x with vbp and vrefp, which only run north of them. Each pair is mirrored about
+# its own centre with quiet bias columns outside it, so that both members see the same neighbours. The
+# quiet column beside ob stands for vsink beside oa and is tied to the vss shields it crosses.
 set x 1.5
 foreach {n w} {vss 2 vdd 2} {defcol $n $x $w; set x [expr {$x + 3.0}]}
 set x 7.0
-foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 dump 1.2 vsink 0.5 da 1.2 vrefn 0.5 db 1.2 vbrp 0.5
-    gr 0.5 oa 0.5 ob 0.5 gcp 0.5 gcn 0.5 pg1 0.5 pg2 0.5} {
+foreach {n w} {vbp 0.5 fp 1.2 vrefp 0.5 fn 1.2 vbrn 0.5 da 1.2 dump 1.2 db 1.2 vsink 0.5 oa 0.5 vrefn 0.5
+    gcp 0.5 gcn 0.5 vbrp 0.5 ob 0.5 quiet 0.5 gr 0.5 pg1 0.5 pg2 0.5} {
     defcol $n $x $w
     set x [expr {$x + 1.4}]
 }
@@ -433,10 +452,10 @@ defcol chop [lindex $C(vbp) 0] 0.5
 defcol chopb [lindex $C(vrefp) 0] 0.5
 set xd [expr {$x + 0.4}]
 
-# columns east of the nmos, logic and cascode rows, which end near x = 181
+# columns east of the nmos, logic and cascode rows, which end near x = 181; the sink side mirrored about its centre
 set x 184.5
-foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 dy 1.2 1.6
-    gkp 0.5 1.6 gkn 0.5 1.6 ox 0.5 1.6 oy 0.5 1.6 pg1b 0.5 1.6 pg2b 0.5 1.6} {
+foreach {n w p} {vctrlp 1.2 1.8 vctrln 1.2 1.8 qp 1.2 1.8 qn 1.2 1.8 dx 1.2 1.8 ox 0.5 1.6
+    gkp 0.5 1.6 gkn 0.5 1.6 oy 0.5 1.6 dy 1.2 1.8 pg1b 0.5 1.6 pg2b 0.5 1.6} {
     defcol $n $x $w
     set x [expr {$x + $p}]
 }
@@ -448,12 +467,19 @@ set s [regulator n ry $rxe 3.0 dy vrefn oy vbrp]
 set rye [lindex $s 0]
 track [lindex $r 5] 0.3 vbrp [list $xd]
 track [expr {[lindex $r 5] + 0.7}] 0.3 vrefn [list $xd]
+
+# regulator exits, each pair over one span between quiet tracks
 set y [lindex $r 1]
-bridge rx.sn dx [expr {$y + 0.6}] 0.4
-bridge rx.o ox [expr {$y + 1.3}] 0.4
-bridge ry.sn dy [expr {$y + 2.0}] 0.4
-bridge ry.o oy [expr {$y + 2.7}] 0.4
-set rntop [expr {$y + 2.7}]
+set ox [bridge rx.o ox [expr {$y + 1.3}] 0.4]
+set dx [bridge rx.sn dx [expr {$y + 2.0}] 0.4]
+set dy [bridge ry.sn dy [expr {$y + 2.7}] 0.4]
+set oy [bridge ry.o oy [expr {$y + 3.4}] 0.4]
+even 0.4 [expr {$y + 1.3}] $ox [expr {$y + 3.4}] $oy
+even 0.4 [expr {$y + 2.0}] $dx [expr {$y + 2.7}] $dy
+set xs [expr {max([lindex $oy 1], [lindex $dy 1])}]
+shield vss [expr {$y + 0.6}] 0.4 $xs
+shield vss [expr {$y + 4.1}] 0.4 $xs
+set rntop [expr {$y + 4.1}]
 
 # nmos row: sinks x and y in common centroid between shorted dummies, then the sink choppers and the nmos
 # cascodes, each pair in common centroid between shorted dummies
@@ -496,20 +522,32 @@ set n1 [devnames $specs]
 set nr [concat $n3 $n2 $n1]
 foreach d {nd0 nd1 nd2 nd3} {down $d e; down $d o; gshort $d}
 rail 2 vss $nr
-sd dx [expr {$y + 1.9}] 1.0 dx $nr
-sd dy [expr {$y + 3.2}] 1.0 dy $nr
-sd qp [expr {$y + 4.5}] 1.0 qp $nr
-sd qn [expr {$y + 5.8}] 1.0 qn $nr
-sd vctrlp [expr {$y + 7.1}] 1.0 vctrlp $nr
-sd vctrln [expr {$y + 8.4}] 1.0 vctrln $nr
-set vcny [expr {$y + 8.4}]
+
+# drain tracks in mirror order, each pair over one span
+set k 0
+foreach net {vctrlp qp dx dy qn vctrln} {
+    set at($net) [expr {$y + 1.9 + 1.3 * $k}]
+    set span($net) [sd $net $at($net) 1.0 $net $nr]
+    incr k
+}
+foreach {a b} {vctrlp vctrln qp qn dx dy} {even 1.0 $at($a) $span($a) $at($b) $span($b)}
+set vcny $at(vctrln)
+
+# quiet track over vctrln as far from it as the rail under vctrlp
+shield vss [expr {$at(vctrln) + 2.44}] 1.0 [lindex $span(vctrlp) 1]
 set g [expr {[rowtop $nr] + 0.9}]
 gt vsink $g 0.4 vsink $nr
 gt pg2b [expr {$g + 0.7}] 0.4 pg2b $nr
 gt pg1b [expr {$g + 1.4}] 0.4 pg1b $nr
-gt gkp [expr {$g + 2.1}] 0.4 gkp $nr
-gt gkn [expr {$g + 2.8}] 0.4 gkn $nr
-set yn4 [above [expr {$g + 2.8}] 1]
+set kp [gt gkp [expr {$g + 2.8}] 0.4 gkp $nr]
+set kn [gt gkn [expr {$g + 3.5}] 0.4 gkn $nr]
+even 0.4 [expr {$g + 2.8}] $kp [expr {$g + 3.5}] $kn
+
+# the cascode gates between quiet tracks, away from the sink chopper gates
+set xs [expr {max([lindex $kp 1], [lindex $kn 1])}]
+shield vss [expr {$g + 2.1}] 0.4 $xs
+shield vss [expr {$g + 4.2}] 0.4 $xs
+set yn4 [above [expr {$g + 4.2}] 1]
 
 # phase logic, one stage per output; each stage's pmos sits over its nmos with the output column after it
 set stages {
@@ -529,18 +567,46 @@ set stages {
     {{d4p pfet_01v8 0.15 4 1 vdd pg2b p2d}} {{d4n nfet_01v8 0.15 2 1 vss pg2b p2d}} pg2b
 }
 
+proc phases {g devs nets} {
+    global C
+    set k 0
+    foreach net $nets {
+        set col [expr {[info exists C(m.$net)] ? "m.$net" : $net}]
+        set y($net) [expr {$g + 0.7 * $k}]
+        set span($net) [gt $net $y($net) 0.3 $col $devs]
+        incr k
+    }
+    foreach {a b} {chop chopb p1d p2d p1bd p2bd} {
+        if {[info exists y($a)]} {even 0.3 $y($a) $span($a) $y($b) $span($b)}
+    }
+}
+
+# hand-over tracks in mirror order, outer pair and inner pair each over one span
+proc pairs {y0 devs nets} {
+    set k 0
+    foreach net $nets {
+        set y($k) [expr {$y0 + 1.5 + 0.7 * $k}]
+        set span($k) [sd $net $y($k) 0.4 $net $devs]
+        incr k
+    }
+    even 0.4 $y(0) $span(0) $y(3) $span(3)
+    even 0.4 $y(1) $span(1) $y(2) $span(2)
+    return [expr {max([lindex $span(0) 1], [lindex $span(3) 1])}]
+}
+
 # hand-over switches, nmos halves
+# hand-over switches in mirror order, a side against b side, so that each regulator output sees its twin
 set ln {
     {ta1n nfet_01v8_lvt 0.15 6 2 gcp oa p1d}
     {ta2n nfet_01v8_lvt 0.15 6 2 gcn oa p2d}
-    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
     {tb2n nfet_01v8_lvt 0.15 6 2 gcp ob p2d}
+    {tb1n nfet_01v8_lvt 0.15 6 2 gcn ob p1d}
 }
 set rn {
     {tx1n nfet_01v8_lvt 0.15 4 2 gkp ox p1d}
     {tx2n nfet_01v8_lvt 0.15 4 2 gkn ox p2d}
-    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
     {ty2n nfet_01v8_lvt 0.15 4 2 gkp oy p2d}
+    {ty1n nfet_01v8_lvt 0.15 4 2 gkn oy p1d}
 }
 set x [place_row $xd $yn4 0.8 $ln]
 set x [expr {$x + 2.0}]
@@ -553,41 +619,50 @@ foreach {ps ns out} $stages {
     defcol m.$out [expr {$e}] 0.4
     set x [expr {$e + 0.8}]
 }
-set x [expr {$x + 1.2}]
+# the sink side switches sit near the east columns, so that their long tracks do not run beside the sink
+# chopper gate bridges
+set x [expr {max($x + 1.2, [lindex $C(vctrlp) 0] - 26.0)}]
 place_row $x $yn4 0.8 $rn
 lappend n4 {*}[devnames $rn]
 set ln [devnames $ln]
 set rn [devnames $rn]
 foreach d $n4 {if {$D($d,o) eq "vss"} {down $d o}; if {$D($d,e) eq "vss"} {down $d e}}
 rail 1 vss $n4
-foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $ln}
-foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yn4 + $y}] 0.4 $net $rn}
+foreach {y0 devs nets} [list $yn4 $ln {oa gcp gcn ob} $yn4 $rn {ox gkp gkn oy}] {set e [pairs $y0 $devs $nets]}
+
+# quiet track over the hand-over tracks as far from them as the rail under them
+shield vss [expr {$yn4 + 5.14}] 1.0 $e
+tapcol quiet [expr {$yn4 + 5.14}] 1.0
 foreach {ps ns out} $stages {sd $out [expr {$yn4 + 1.04}] 0.26 m.$out [devnames $ns]}
 set g [expr {[rowtop $n4] + 0.9}]
-gt p1d $g 0.3 m.p1d $n4
-gt p2d [expr {$g + 0.7}] 0.3 m.p2d $n4
-gt chopb [expr {$g + 1.4}] 0.3 chopb $n4
-gt chop [expr {$g + 2.1}] 0.3 chop $n4
+
+# phase gates in mirror order, each pair over one span
+phases $g $n4 {chop p1d p2d chopb}
 gt p1 [expr {$g + 2.8}] 0.3 m.p1 $n4
 gt p2 [expr {$g + 2.8}] 0.3 m.p2 $n4
 gt p1x [expr {$g + 3.5}] 0.3 m.p1x $n4
 gt p2x [expr {$g + 3.5}] 0.3 m.p2x $n4
-bridge m.pg1b pg1b [expr {$g + 4.2}] 0.3
-bridge m.pg2b pg2b [expr {$g + 4.9}] 0.3
-set yp4 [above [expr {$g + 4.9}] 1]
+
+# the switch gate bridges of both phases run the same length between quiet neighbours, a shield under
+# them and the rail of the next row over them
+set a [bridge m.pg1b pg1b [expr {$g + 4.9}] 0.3]
+set b [bridge m.pg2b pg2b [expr {$g + 5.6}] 0.3]
+even 0.3 [expr {$g + 4.9}] $a [expr {$g + 5.6}] $b
+shield vss [expr {$g + 4.2}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
+set yp4 [above [expr {$g + 5.6}] 1]
 
 # hand-over switches, pmos halves, and the pmos of the phase logic
 set lp {
     {ta1p pfet_01v8_lvt 0.35 8 2 gcp oa p1bd}
     {ta2p pfet_01v8_lvt 0.35 8 2 gcn oa p2bd}
-    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
     {tb2p pfet_01v8_lvt 0.35 8 2 gcp ob p2bd}
+    {tb1p pfet_01v8_lvt 0.35 8 2 gcn ob p1bd}
 }
 set rp {
     {tx1p pfet_01v8_lvt 0.35 10 4 gkp ox p1bd}
     {tx2p pfet_01v8_lvt 0.35 10 4 gkn ox p2bd}
-    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
     {ty2p pfet_01v8_lvt 0.35 10 4 gkp oy p2bd}
+    {ty1p pfet_01v8_lvt 0.35 10 4 gkn oy p1bd}
 }
 place_row $xd $yp4 0.8 $lp
 set p4 [devnames $lp]
@@ -601,26 +676,24 @@ set rp [devnames $rp]
 lappend p4 {*}$rp
 well $p4
 foreach d $p4 {if {$D($d,o) eq "vdd"} {down $d o}; if {$D($d,e) eq "vdd"} {down $d e}}
-rail 1 vdd $p4
-foreach {net y} {oa 1.5 ob 2.2 gcp 2.9 gcn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $lp}
-foreach {net y} {ox 1.5 oy 2.2 gkp 2.9 gkn 3.6} {sd $net [expr {$yp4 + $y}] 0.4 $net $rp}
+rail 1 vdd $p4 [list [lindex $C(oy) 0]]
+# inner pair reversed against the nmos half, so that each output lies once beside either cascode gate
+foreach {y0 devs nets} [list $yp4 $lp {oa gcn gcp ob} $yp4 $rp {ox gkn gkp oy}] {set e [pairs $y0 $devs $nets]}
+shield vdd [expr {$yp4 + 5.14}] 1.0 $e
 foreach {ps ns out} $stages {sd $out [expr {$yp4 + 1.3}] 0.26 m.$out [devnames $ps]}
 sd n1a [expr {$yp4 + 1.9}] 0.26 "" {n1b n1a}
 sd n2a [expr {$yp4 + 1.9}] 0.26 "" {n2b n2a}
 set g [expr {[rowtop $p4] + 0.9}]
-gt p1bd $g 0.3 m.p1bd $p4
-gt p2bd [expr {$g + 0.7}] 0.3 m.p2bd $p4
-gt p2d [expr {$g + 1.4}] 0.3 m.p2d $p4
-gt chopb [expr {$g + 2.1}] 0.3 chopb $p4
-gt chop [expr {$g + 2.8}] 0.3 chop $p4
-gt p1 [expr {$g + 3.5}] 0.3 m.p1 $p4
-gt p2 [expr {$g + 3.5}] 0.3 m.p2 $p4
-gt p1x [expr {$g + 4.2}] 0.3 m.p1x $p4
-gt p2x [expr {$g + 4.2}] 0.3 m.p2x $p4
-gt p1d [expr {$g + 4.9}] 0.3 m.p1d $p4
-bridge m.pg1 pg1 [expr {$g + 5.6}] 0.3
-bridge m.pg2 pg2 [expr {$g + 6.3}] 0.3
-set yp3 [above [expr {$g + 6.3}] 1]
+phases $g $p4 {chop p1d p1bd p2bd p2d chopb}
+gt p1 [expr {$g + 4.2}] 0.3 m.p1 $p4
+gt p2 [expr {$g + 4.2}] 0.3 m.p2 $p4
+gt p1x [expr {$g + 4.9}] 0.3 m.p1x $p4
+gt p2x [expr {$g + 4.9}] 0.3 m.p2x $p4
+set a [bridge m.pg1 pg1 [expr {$g + 6.3}] 0.3]
+set b [bridge m.pg2 pg2 [expr {$g + 7.0}] 0.3]
+even 0.3 [expr {$g + 6.3}] $a [expr {$g + 7.0}] $b
+shield vdd [expr {$g + 5.6}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
+set yp3 [above [expr {$g + 7.0}] 1]
 
 # pmos row: source choppers, each side a common-centroid pair, the dump bias, the pmos cascodes in common centroid
 # and the dump cascode; shorted dummies close the groups, and the dump cascode closes the cascode group
@@ -648,27 +721,41 @@ set pr [devnames $specs]
 well $pr
 down rf e
 rail 1 vdd $pr
-sd fp [expr {$yp3 + 1.9}] 1.0 fp $pr
-sd da [expr {$yp3 + 3.2}] 1.0 da $pr
-sd db [expr {$yp3 + 4.5}] 1.0 db $pr
-sd fn [expr {$yp3 + 5.8}] 1.0 fn $pr
-sd dump [expr {$yp3 + 7.1}] 1.0 dump $pr
-sd vss [expr {$yp3 + 8.4}] 1.0 vss $pr
-sd vctrlp [expr {$yp3 + 9.7}] 1.0 vctrlp $pr
-sd vctrln [expr {$yp3 + 11.0}] 1.0 vctrln $pr
+
+# fold node and drain tracks in mirror order with quiet tracks outside them, each pair over one span;
+# the dummies' vdd track runs the whole row to part dump from vctrlp
+set y $yp3
+foreach {net step} {fp 1.9 da 1.3 db 1.3 fn 1.3 vss 1.94 dump 1.3 vdd 1.3 vctrlp 1.3 vctrln 1.3} {
+    set y [expr {$y + $step}]
+    set at($net) $y
+    if {$net ne "vdd"} {set span($net) [sd $net $at($net) 1.0 $net $pr]}
+}
+foreach {a b} {fp fn da db vctrlp vctrln} {even 1.0 $at($a) $span($a) $at($b) $span($b)}
 foreach d {pd0 pd1 pd2} {gshort $d}
-sd vdd [expr {$yp3 + 12.3}] 1.0 vdd {pd0 pd1 pd2}
-set fpy [expr {$yp3 + 1.9}]
-set fny [expr {$yp3 + 5.8}]
-set vcpy [expr {$yp3 + 9.7}]
+sd vdd $at(vdd) 1.0 vdd {pd0 pd1 pd2}
+track $at(vdd) 1.0 vdd [list [lindex $span(vctrlp) 1]]
+shield vdd [expr {$at(vctrln) + 1.3}] 1.0 [lindex $span(vctrlp) 1]
+set fpy $at(fp)
+set fny $at(fn)
+set vcpy $at(vctrlp)
 set g [expr {[rowtop $pr] + 0.9}]
-gt pg1 $g 0.4 pg1 $pr
-gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr
-gt gcp [expr {$g + 1.4}] 0.4 gcp $pr
-gt gcn [expr {$g + 2.1}] 0.4 gcn $pr
-gt gr [expr {$g + 2.8}] 0.4 gr $pr
-gt vbrp [expr {$g + 3.5}] 0.4 vbrp $pr
-set y [above [expr {$g + 3.5}] 2]
+set a [gt pg1 $g 0.4 pg1 $pr]
+set b [gt pg2 [expr {$g + 0.7}] 0.4 pg2 $pr]
+even 0.4 $g $a [expr {$g + 0.7}] $b
+shield vss [expr {$g - 0.7}] 0.4 [expr {max([lindex $a 1], [lindex $b 1])}]
+set cp [gt gcp [expr {$g + 2.1}] 0.4 gcp $pr]
+set cn [gt gcn [expr {$g + 2.8}] 0.4 gcn $pr]
+even 0.4 [expr {$g + 2.1}] $cp [expr {$g + 2.8}] $cn
+
+# the cascode gates between quiet tracks, away from the chopper gates and the dump cascode gate
+set xs [expr {max([lindex $cp 1], [lindex $cn 1])}]
+foreach k {1.4 3.5} {
+    shield vss [expr {$g + $k}] 0.4 $xs
+    tapcol quiet [expr {$g + $k}] 0.4
+}
+gt gr [expr {$g + 4.2}] 0.4 gr $pr
+gt vbrp [expr {$g + 4.9}] 0.4 vbrp $pr
+set y [above [expr {$g + 4.9}] 2]
 
 # sources a and b in two rows of common-centroid units, the dump replica in the same units beside them
 set rows {{a b b a a b b a} {b a a b b a a b}}
@@ -690,8 +777,12 @@ foreach order $rows r {0 1} {
     foreach d $n {down $d e}
     foreach d [list sd${r}0 sd${r}1 sd${r}2] {down $d o; gshort $d}
     rail 2 vdd $n
-    sd da [expr {$y + 1.9}] 1.0 da $n
-    sd db [expr {$y + 3.2}] 1.0 db $n
+    # da and db trade tracks in the second row, so that each lies once beside the rail and once beside dump
+    set ya [expr {$y + 1.9}]
+    set yb [expr {$y + 3.2}]
+    if {$r == 1} {lassign [list $yb $ya] ya yb}
+    sd da $ya 1.0 da $n
+    sd db $yb 1.0 db $n
     sd dump [expr {$y + 4.5}] 1.0 dump $n
     if {$r == 0} {set dumpy [expr {$y + 4.5}]}
     set g [expr {[rowtop $n] + 0.9}]
@@ -701,7 +792,7 @@ foreach order $rows r {0 1} {
 
 # regulator exits
 set e [expr {$g + 0.8}]
-foreach {a b} {ra.sn da ra.o oa rb.sn db rb.o ob rr.sn dump rr.o gr} {
+foreach {a b} {rr.sn dump rr.o gr - vss ra.o oa ra.sn da rb.sn db rb.o ob - vss} {
     lappend exits $a $b $e
     set e [expr {$e + 0.7}]
 }
@@ -714,7 +805,17 @@ set t [regulator p rr [lindex $s 0] $y dump vrefp gr vbrn]
 set rre [lindex $t 0]
 track [lindex $r 3] 0.3 vbrn [list $xd]
 track [expr {[lindex $r 3] + 0.7}] 0.3 vrefp [list $xd]
-foreach {a b e} $exits {bridge $a $b $e 0.4}
+foreach {a b e} $exits {
+    if {$a ne "-"} {set span($b) [bridge $a $b $e 0.4]; set at($b) $e}
+}
+even 0.4 $at(oa) $span(oa) $at(ob) $span(ob)
+even 0.4 $at(da) $span(da) $at(db) $span(db)
+foreach {a b e} $exits {
+    if {$a eq "-"} {
+        shield vss $e 0.4 [expr {max([lindex $span(ob) 1], [lindex $span(db) 1])}]
+        tapcol quiet $e 0.4
+    }
+}
 set room 26.0
 set ytop [expr {[lindex $r 1] + 1.0 + $room}]
 set xs {}
