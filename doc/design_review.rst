@@ -404,3 +404,98 @@ the idd, spo and lock benches of the whole macro were not run in the review.
      - None in the cell. The whole run at revision e6f4fe6 reads 4.86 mA, inside the limit.
      - measured, met
      - supply_current
+
+Review of the second circuit
+----------------------------
+
+The circuit at the end of the corner work was reviewed by a reviewer who had no part in it and
+got the specification, the plan, the cells, the benches, the measurements, the notes and the
+pending list. Runs of the spo bench at tt (three mismatch samples and the nominal tank ends at
+70 and 700 uA, five samples at 140 and 350 uA) were repeated with ammeters in series with every
+source, sink and cascode drain and with the inner nodes saved, once with the pump pulses tied
+off and once with the mismatch of the regulators removed. The spo, spo_tank_ends, startup,
+cm_recovery and chopper_residual rows stay pending with their figures while the drawing, the
+model, the logic flow and the datasheet are built. D2 to D4 are for the round of circuit work
+that follows. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 10 17
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - status
+     - covered by
+   * - D1
+     - CI was near its limit before any of the layout, the model, the flow or the faults was in
+       it. The last three landings took 3784, 4718 and 4956 s of CI's 7200 s, one spo sample
+       took 155 CPU-s on another machine against 84 CPU-s in the design notes, and a lock run at
+       ss_cold did not finish within 30 minutes there with five other simulations beside it.
+     - serious
+     - Cheaper benches, each compared side by side with its old deck on one machine (design
+       notes, run times).
+     - partly fixed: spo at 0.73 to 0.89 of its old CPU, not 0.4; lock 0.74; the other
+       benches 0.42 to 0.68. The extracted core then costs 1.6 times the schematic's CPU on
+       the spo bench even with its parallel transistors merged. The CPU budget stays open.
+     - CPU per bench in the design notes; CI wall time and CPU of each signoff run printed by
+       .ci/run
+   * - D2
+     - The offset that follows the output level comes from the chopper's exchange edges, not
+       from output resistance. At tt, 700 uA, vtank 0.8 V and -0.4 V the nominal offset is
+       +8.77 ps, of which the DC part is 43 nA (+0.57 ps). A burst of +11.5 ps arrives within
+       1 ns of each chop edge, while the make-before-break edges kick the fold nodes and sink
+       drains, and the cascodes, whose drains sit 0.4 V apart, answer the kicks differently.
+       With up and down tied off the run reads +8.82 ps.
+     - serious
+     - Keep the fold nodes and the sink drains still through the exchange (edges whose charge
+       cancels, smaller exchange switches, or an exchange made while the sources and sinks are
+       steered elsewhere) and shorten the hand-over step. On the extracted core unequal
+       capacitance of the out block's paired nets adds to it (chopper residual -13.2 ps at
+       700 uA with nominal devices), so the paired nets must also be drawn alike.
+     - open, listed
+     - spo and spo_tank_ends at every corner; a run with the pump pulses tied off at +/-0.4 V
+   * - D3
+     - Regulator offsets set the half-reference line. In mismatch sample 2 at tt the regulated
+       drains differ by 33.7 mV and 14 mV, from a low-Vt mirror device 4 sigma off. The ripple
+       reads 1264 ps (100 fC) at 70 uA and 282 ps at 700 uA, about -48 and -41 dBc as a line at
+       50 MHz from the carrier, against -55 dBc for the reference spur.
+     - serious
+     - Regulator offsets of about 2 mV at 3 sigma or less, by larger mirror and input devices
+       and standard-Vt devices where the headroom allows. Room for regulator devices four times
+       their present area is left in the layout of out (strips of about 6,200 and 6,400 um²
+       beside the two regulator rows).
+     - open, room left
+     - the model's half-reference line at mean plus 3 sigma beside the reference spur; the
+       ripple of every spo sample
+   * - D4
+     - The pump's charge per unit of phase exceeds its setting while its DC current does not:
+       +7.8 % at 700 uA, +11 % at 350 uA, +16 % at 140 uA and +25 % at 70 uA in the spo
+       calibration at tt. The loop bandwidth follows this charge.
+     - medium
+     - The model takes its pump gain from a block run's charge per unit of phase, never from
+       the setting. The cause (the exchange carries the charge of a source drain that has not
+       settled) is for the round that follows.
+     - open, listed
+     - model bench; startup row
+   * - D5
+     - The supply current has 0.14 mA of margin, and wiring switched at 100 MHz costs 0.18 mA
+       per pF at 1.8 V.
+     - medium
+     - Short chopper and PFD nets in the layout, and the figure checked on the extracted core
+       before anything else is drawn around it. The chopping phases carry 32 and 26 fF in the
+       extracted core, and the idd bench on the extracted core at tt reads 4.934 mA (``signoff
+       sim``, revision 5b7e4f5), 0.066 mA inside the limit.
+     - open, thin margin
+     - supply_current; the idd bench on the extracted core
+   * - D6
+     - The crossed-corner tables of the design notes come from cells and benches older than the
+       DC starts and the faster regulators.
+     - medium
+     - Each block's shortest bench was run again at both crossings on the cells at revision
+       e533f18. The failures found (varactor overflow in the operating point at ss, 1.98 V;
+       start-up at ss, 1.98 V, 700 uA; common mode, recovery and the spo window at ff, 1.62 V,
+       125 C) stand in the pending list as one item.
+     - run, failures listed
+     - crossed-corner runs in the design notes

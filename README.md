@@ -69,19 +69,35 @@ Every open row stands in `signoff/pending` with its reason. Nothing is drawn yet
 | model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
 | logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
 
+## Layout
+
+The core (sw, out, cmfb and bias) is drawn in Magic by one Tcl script per block
+and a core script that places and wires them (`layout/`). It is free of DRC
+errors in KLayout and Magic and matches its schematic `cells/core.spice`.
+Each block's paired devices are drawn as common-centroid arrays with dummies
+(the up and down tails in one array). The extracted core, with capacitance,
+is judged by `signoff/core.toml`. The locked rows of `signoff/doocp.toml`
+simulate the core's schematic loaded with the wire capacitance of its
+extraction, because the extracted netlist doubles the CPU of a whole run
+(design notes, layout).
+
+![core layout](doc/core_layout.png)
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
-together with ngspice, Yosys, Icarus Verilog and Python 3 with numpy and
-pytest. Only a run whose last line reads SIGNOFF PASS is signed off. Until
-then every open item stands in `signoff/pending`.
+together with ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog and
+Python 3 with numpy and pytest, and the sky130A kit under `$PDK_ROOT`. Only a
+run whose last line reads SIGNOFF PASS is signed off. Until then every open
+item stands in `signoff/pending`.
 
-Build the control logic, then run the main job, the closed-loop lock at the
-typical corner:
+Build the control logic and the layout, then run the main job, the
+closed-loop lock at the typical corner, and the checks of the drawn core:
 
 ```
 make
 signoff sim signoff/doocp.toml lock --corner tt
+signoff run signoff/core.toml
 ```
 
 Run the tests of the measurement code:
@@ -97,10 +113,12 @@ every configuration in `signoff/`.
 
 | folder | contents |
 |---|---|
-| cells | one SPICE subcircuit per block, the core `core.spice` (sw, out, cmfb, bias) and the top level `doocp.spice` |
+| cells | one SPICE subcircuit per block, the core `core.spice` (sw, out, cmfb, bias), the core with its extracted wire loads `core_estimated.spice` and the top level `doocp.spice` |
+| layout | Magic Tcl scripts of the four core blocks and of the core |
+| scripts | the gate netlist writer for the logic, the reduction of the extracted netlist and the layout picture |
 | rtl | the control logic and its `d_cosim` view |
 | benches | ngspice testbenches, one per row group, and `pfd.sp`, which is run by hand |
 | measure | measurement code read by the benches' post scripts |
-| tests | pytest tests of the measurement code, inputs in `tests/cases` |
-| signoff | the sign-off configuration, the locked limits and the pending list |
+| tests | pytest tests of the measurement and netlist code, inputs in `tests/cases`, planted faults in `tests/faults` |
+| signoff | the sign-off configurations (`doocp.toml`, `core.toml`), the locked limits and the pending list; `extra/` holds configurations run outside CI |
 | doc | design review, design notes |
