@@ -65,10 +65,10 @@ set num_threads=1
 * 1 Mohm holds, so it runs with an abstol of 1 nA, which matches the 1 mV voltage tolerance. The
 * pseudo-transient keeps the default.
 set state = 0
-foreach schedule 3u 9u 21u
+foreach schedule 2u 10u 20u
   if $state = 0
     option abstol=1e-12
-    optran 0 0 0 10n $schedule 1u
+    optran 0 0 0 10n $schedule 0
     op
     if v(vdd) > 1
       wrnodev state.ic
