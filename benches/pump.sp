@@ -93,16 +93,12 @@ foreach point 0 1 2 3 4 5 6 7 8
 
   if $point = 0
     * The ramp of optran scales the current sources alone, by (1 - cos(pi t/T))/2, and goes on
-    * past T, so every schedule ends at an odd multiple of T with ibias at full. The first one
-    * runs at reltol 1e-3 and costs a third or less of the 10 us one at 1e-4.
+    * past T, so every schedule ends at an odd multiple of T with ibias at full. All run at the
+    * deck's reltol of 1e-4, because at 1e-3 the 6 us one overflowed the varactor at ff_hot,
+    * 350 uA, -40 C, vtank 1.0 V once the core carried its extracted wire loads.
     set state = 0
     foreach schedule 6u 10u 18u
       if $state = 0
-        if $schedule < 8u
-          option reltol=1e-3
-        else
-          option reltol=1e-4
-        end
         optran 0 0 0 10n $schedule 2u
         op
         if v(vdd) > 1
