@@ -37,6 +37,9 @@ build/blocks/%.done: layout/%.tcl
 	test -f build/blocks/$*/build/layout/$*.mag
 	touch $@
 
+# sw and bias share their row placer and wiring
+build/blocks/sw.done build/blocks/bias.done: layout/rows_begin.tcl layout/rows_end.tcl
+
 build/layout/core.mag: layout/core.tcl $(BLOCKS:%=build/blocks/%.done)
 	rm -rf build/layout
 	$(MAGIC) layout/core.tcl > build/core_magic.log 2>&1 < /dev/null
