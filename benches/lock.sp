@@ -1,6 +1,7 @@
 doocp closed-loop lock from a VCO frequency error, divide by 16
 .param icp_ua=700 vtank=0.9 ferr_pct=5 vdd=1.8
-.param stop=4.57u
+* the release comes 1.06 to 1.08 us after the start, and the run must last 3.5 us after it
+.param stop=4.67u
 .csparam stop={stop}
 
 .include rtl/ctrl_cosim.spice

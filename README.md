@@ -45,34 +45,48 @@ mode after enable.
 
 ## Results
 
-Figures on the schematic from the whole sign-off run `signoff run signoff/doocp.toml`
-of revision e6f4fe6 (3260 s of wall time and 432 CPU-minutes on eight cores),
-except where a bench run is named. Every settled bench starts from a DC solution.
-Every open row stands in `signoff/pending` with its reason. Nothing is drawn yet.
+The locked rows of `signoff/doocp.toml` simulate the core's schematic loaded with
+the wire capacitance of its extraction (S in the table); the rows of
+`signoff/core.toml` simulate the extracted core (E). Figures come from `signoff
+sim` runs of each bench at revision c369323 and from the CI run named below,
+except where another run is named. Every settled bench starts from a DC
+solution. Every open row stands in `signoff/pending` with its reason.
 
-| row | limit | result | where | status |
-|---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | +18.9 and -18.6 ps at tt, 70 uA, +21.7 and -21.8 ps at tt, 700 uA, up to 34.5 ps at ss_cold and 44.9 ps at ff_hot; 179 of 180 runs | all | open |
-| spo_tank_ends (project row) | within 15 ps | -19.4 to +19.6 ps, 3 of 12 outside | all | open |
-| icp_accuracy | within 10 % | -0.96 to +4.63 % | all | met |
-| cm_error | within 25 mV | -18.7 to -0.12 mV | all | met |
-| cm_phase_margin | at least 55 deg | 87.5 to 105.5 deg, 36 of 36 runs | all | met |
-| startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +37.9 to +44.2 % pump charge | all | open |
-| startup_enable_late (project row) | at most 10 us | 700 uA settles by 2.55 us; 70 uA reads +37.9 % pump charge | ss_cold | open |
-| lock_typical | at most 3 us | 1.47 us at +5 %, 1.66 us at -5 % after release | tt | met |
-| lock_corners | at most 3 us | 1.28 to 1.66 us after release | all | met |
-| supply_current | at most 5 mA | 4.86 mA | tt, 700 uA | met |
-| select_step (project row) | at most 1 us | 0 us at every corner and setting | all | met |
-| cm_recovery (project row) | at most 1 us | 0.76 to 1.14 us, 3 of 6 above 1 us | all | open |
-| regulator margins (project rows) | at least 55 deg | 63.4 deg or more, 18 of 18 runs each | all | met |
-| chopper_residual (project row) | within 2 ps, 3 sigma | 6.16 ps at 70 uA, 2.66 ps at 700 uA (9 of 10 samples) | tt | open |
-| model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | open |
-| logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | open |
+| row | limit | result | netlist | where | status |
+|---|---|---|---|---|---|
+| spo | within 15 ps, 3 sigma | +21.3 and -17.7 ps at tt, 70 uA, +22.1 and -22.1 ps at tt, 700 uA | S | all | open |
+| spo_tank_ends (project row) | within 15 ps | -19.5 to +19.7 ps, 3 of 12 outside | S | all | open |
+| icp_accuracy | within 10 % | -0.96 to +4.63 % | S | all | met |
+| cm_error | within 25 mV | -18.7 to -0.12 mV | S | all | met |
+| cm_phase_margin | at least 55 deg | 86.2 to 105.2 deg, 36 of 36 runs | S | all | met |
+| startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +41.7 to +45.5 % pump charge | S | all | open |
+| startup_enable_late (project row) | at most 10 us | 700 uA settles by 2.56 us; 70 uA reads +41.5 % pump charge | S | ss_cold | open |
+| lock_typical | at most 3 us | 1.47 us at +5 % after release (revision e533f18, 40 fF estimates); no value in CI at revision c369323, the run ending 3 ns short of 3.5 us after the later release | S | tt | LOCK_TYP_STATUS |
+| lock_corners | at most 3 us | LOCK_ALL | S | all | LOCK_ALL_STATUS |
+| supply_current | at most 5 mA | 4.867 mA (4.934 mA on the extracted core) | S | tt, 700 uA | met |
+| select_step (project row) | at most 1 us | 0 us at every corner and setting (0.35 and 0.42 us on the extracted core at tt) | S | all | met |
+| cm_recovery (project row) | at most 1 us | 0.75 to 1.14 us, 3 of 6 above 1 us | S | all | open |
+| regulator margins (project rows) | at least 55 deg | REG_MARGIN | S, blocks | all | met |
+| chopper_residual (project row) | within 2 ps, 3 sigma | 7.87 ps at 70 uA | S | tt | open |
+| core_cm_swing (project row) | within 10 mV | -3.9 to -1.5 mV at +/-0.4 V | E | all | met |
+| core_chopper_balance (project row) | within 1 ps | +0.31 ps at 70 uA, -0.63 ps at 700 uA | E | tt | met |
+| core_cm_offset (project row) | within 10 mV, 3 sigma | -59.1 and +48.1 mV at 70 uA, -60.0 and +41.9 mV at 700 uA (9 of 10 samples) | E | tt | open |
+| core_unit_current (project row) | within 4 %, 3 sigma | -10.2 to +16.6 % at 70 uA, -7.3 to +6.9 % at 700 uA | E | tt | open |
+| core_tail_match (project row) | within 1 %, 3 sigma | -3.0 to +2.8 % at 70 uA, -1.8 to +1.4 % at 700 uA | E | tt | open |
+| model_agreement, reference_spur | 5 ps, -55 dBc | loop model not built yet | | | open |
+| logic and flow rows | 0 failures, 0 violations, no negative slack | not built yet | | | open |
+
+The drawn core passes DRC in KLayout and Magic and matches its schematic. Two
+planted faults are caught: the n-side follower of cmfb on vctrlp (schematic
+and layout) by core_cm_swing, and the hand-over tracks of the out block drawn
+in plain order (layout alone, which LVS cannot see) by core_chopper_balance.
+CI_SENTENCE
 
 ## Layout
 
-The core (sw, out, cmfb and bias) is drawn in Magic by one Tcl script per block
-and a core script that places and wires them (`layout/`). It is free of DRC
+The core (sw, out, cmfb and bias) is drawn in Magic by a Tcl script per block
+(sw and bias share a row placer) and a core script that places and wires them
+(`layout/`). It is free of DRC
 errors in KLayout and Magic and matches its schematic `cells/core.spice`.
 Each block's paired devices are drawn as common-centroid arrays with dummies
 (the up and down tails in one array). The extracted core, with capacitance,
