@@ -47,26 +47,25 @@ mode after enable.
 
 The locked rows of `signoff/doocp.toml` simulate the core's schematic loaded with
 the wire capacitance of its extraction (S in the table); the rows of
-`signoff/core.toml` simulate the extracted core (E). Figures come from `signoff
-sim` runs of each bench at revision c369323 and from the CI run named below,
-except where another run is named. Every settled bench starts from a DC
+`signoff/core.toml` simulate the extracted core (E). Figures come from the CI run
+named below, except where another run is named. Every settled bench starts from a DC
 solution. Every open row stands in `signoff/pending` with its reason.
 
 | row | limit | result | netlist | where | status |
 |---|---|---|---|---|---|
-| spo | within 15 ps, 3 sigma | +21.3 and -17.7 ps at tt, 70 uA, +22.1 and -22.1 ps at tt, 700 uA | S | all | open |
+| spo | within 15 ps, 3 sigma | +21.3 and -17.7 ps at tt, 70 uA, +22.1 and -22.1 ps at tt, 700 uA, up to 34.6 ps at ss_cold and 51.5 ps at ff_hot | S | all | open |
 | spo_tank_ends (project row) | within 15 ps | -19.5 to +19.7 ps, 3 of 12 outside | S | all | open |
 | icp_accuracy | within 10 % | -0.96 to +4.63 % | S | all | met |
 | cm_error | within 25 mV | -18.7 to -0.12 mV | S | all | met |
 | cm_phase_margin | at least 55 deg | 86.2 to 105.2 deg, 36 of 36 runs | S | all | met |
 | startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +41.7 to +45.5 % pump charge | S | all | open |
 | startup_enable_late (project row) | at most 10 us | 700 uA settles by 2.56 us; 70 uA reads +41.5 % pump charge | S | ss_cold | open |
-| lock_typical | at most 3 us | 1.47 us at +5 % after release (revision e533f18, 40 fF estimates); no value in CI at revision c369323, the run ending 3 ns short of 3.5 us after the later release | S | tt | LOCK_TYP_STATUS |
-| lock_corners | at most 3 us | LOCK_ALL | S | all | LOCK_ALL_STATUS |
+| lock_typical | at most 3 us | 1.47 us at +5 % after release (revision e533f18, 40 fF estimates); no value in CI at revision c369323, the run ending 3 ns short of 3.5 us after a release that the wire loads delay; the run is now 4.67 us | S | tt | open, CI not run since |
+| lock_corners | at most 3 us | 1.28 to 1.66 us (revision e6f4fe6); no value in CI at revision c369323, as lock_typical | S | all | open, CI not run since |
 | supply_current | at most 5 mA | 4.867 mA (4.934 mA on the extracted core) | S | tt, 700 uA | met |
 | select_step (project row) | at most 1 us | 0 us at every corner and setting (0.35 and 0.42 us on the extracted core at tt) | S | all | met |
 | cm_recovery (project row) | at most 1 us | 0.75 to 1.14 us, 3 of 6 above 1 us | S | all | open |
-| regulator margins (project rows) | at least 55 deg | REG_MARGIN | S, blocks | all | met |
+| regulator margins (project rows) | at least 55 deg | 63.4 deg or more, 18 of 18 runs each | S, blocks | all | met |
 | chopper_residual (project row) | within 2 ps, 3 sigma | 7.87 ps at 70 uA | S | tt | open |
 | core_cm_swing (project row) | within 10 mV | -3.9 to -1.5 mV at +/-0.4 V | E | all | met |
 | core_chopper_balance (project row) | within 1 ps | +0.31 ps at 70 uA, -0.63 ps at 700 uA | E | tt | met |
@@ -80,7 +79,11 @@ The drawn core passes DRC in KLayout and Magic and matches its schematic. Two
 planted faults are caught: the n-side follower of cmfb on vctrlp (schematic
 and layout) by core_cm_swing, and the hand-over tracks of the out block drawn
 in plain order (layout alone, which LVS cannot see) by core_chopper_balance.
-CI_SENTENCE
+CI (`bash .ci/run` in a fresh clone at revision c369323) took 99.9 minutes:
+`signoff run signoff/core.toml` 389 s of wall time and 1195 CPU-s (SIGNOFF
+OPEN), `signoff run signoff/doocp.toml` 5479 s and 41723 CPU-s (SIGNOFF FAIL,
+for the two lock rows alone). The lock bench now runs 4.67 us; CI has not been
+run since.
 
 ## Layout
 
