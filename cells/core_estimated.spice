@@ -1,5 +1,6 @@
 * the core as simulated on the schematic, with the wire loads that the extraction of the drawn
-* core gives its nets (total capacitance of each net, to ground). core.spice is the drawn top cell.
+* core at revision 5b7e4f5 gives its nets (total capacitance of each net, to ground), before
+* the out block's paired nets were balanced. core.spice is the drawn top cell.
 .include bias.spice
 .include sw.spice
 .include out.spice

@@ -100,6 +100,8 @@ extraction, because the extracted netlist doubles the CPU of a whole run
 
 ![core layout](doc/core_layout.png)
 
+The picture is drawn from the built GDS by `scripts/plot_layout.py` (`make plots`).
+
 ## Use
 
 The project needs `signoff`, the sign-off command installed on this machine,
