@@ -55,7 +55,7 @@ solution. Every open row stands in `signoff/pending` with its reason.
 |---|---|---|---|---|---|
 | spo | within 15 ps, 3 sigma | +21.3 and -17.7 ps at tt, 70 uA, +22.1 and -22.1 ps at tt, 700 uA, up to 34.6 ps at ss_cold and 51.5 ps at ff_hot | S | all | open |
 | spo_tank_ends (project row) | within 15 ps | -19.5 to +19.7 ps, 3 of 12 outside | S | all | open |
-| icp_accuracy | within 10 % | -0.96 to +4.63 % | S | all | met |
+| icp_accuracy | within 10 % | -0.96 to +4.63 % at DC; the charge per unit of phase is higher (design review, D4) | S | all | met |
 | cm_error | within 25 mV | -18.7 to -0.12 mV | S | all | met |
 | cm_phase_margin | at least 55 deg | 86.2 to 105.2 deg, 36 of 36 runs | S | all | met |
 | startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +41.7 to +45.5 % pump charge | S | all | open |
