@@ -60,8 +60,8 @@ solution. Every open row stands in `signoff/pending` with its reason.
 | cm_phase_margin | at least 55 deg | 86.2 to 105.2 deg, 36 of 36 runs | S | all | met |
 | startup | at most 10 us | 700 uA settles by 1.99 us; 70 uA reads +41.7 to +45.5 % pump charge | S | all | open |
 | startup_enable_late (project row) | at most 10 us | 700 uA settles by 2.56 us; 70 uA reads +41.5 % pump charge | S | ss_cold | open |
-| lock_typical | at most 3 us | no value in CI at revision c369323, the run ending 3 ns short of 3.5 us after a release that the wire loads delay; with the 4.67 us run, 1.48 us at +5 % (`signoff sim`, revision d278272; -5 % not run since) | S | tt | met at +5 %, CI not run since |
-| lock_corners | at most 3 us | 1.28 to 1.66 us (revision e6f4fe6); no value in CI at revision c369323, as lock_typical; ss_cold and ff_hot not run since | S | all | CI not run since |
+| lock_typical | at most 3 us | 1.48 us at +5 %, 1.64 us at -5 % | S | tt | met |
+| lock_corners | at most 3 us | 1.27 to 1.64 us, 6 of 6 runs | S | all | met |
 | supply_current | at most 5 mA | 4.867 mA (4.934 mA on the extracted core) | S | tt, 700 uA | met |
 | select_step (project row) | at most 1 us | 0 us at every corner and setting (0.35 and 0.42 us on the extracted core at tt) | S | all | met |
 | cm_recovery (project row) | at most 1 us | 0.75 to 1.14 us, 3 of 6 above 1 us | S | all | open |
@@ -79,11 +79,13 @@ The drawn core passes DRC in KLayout and Magic and matches its schematic. Two
 planted faults are caught: the n-side follower of cmfb on vctrlp (schematic
 and layout) by core_cm_swing, and the hand-over tracks of the out block drawn
 in plain order (layout alone, which LVS cannot see) by core_chopper_balance.
-CI (`bash .ci/run` in a fresh clone at revision c369323) took 99.9 minutes:
-`signoff run signoff/core.toml` 389 s of wall time and 1195 CPU-s (SIGNOFF
-OPEN), `signoff run signoff/doocp.toml` 5479 s and 41723 CPU-s (SIGNOFF FAIL,
-for the two lock rows alone). The lock bench now runs 4.67 us; CI has not been
-run since.
+CI (`bash .ci/run` in a fresh clone with an empty HOME at revision 5658865)
+took 34.5 minutes on eight cores: `signoff run signoff/core.toml` 154 s of
+wall time and 488 CPU-s, `signoff run signoff/doocp.toml` 1906 s and 15137
+CPU-s, both SIGNOFF OPEN. Its circuits and benches are those of revision
+c369323 but for the 4.67 us lock run, and every other CI figure of the table
+read the same in both runs. The CI that landed revision 2f29efa took 5495 s,
+so the CPU budget stays open (`signoff/pending`).
 
 ## Layout
 
